@@ -1,0 +1,32 @@
+.subckt lna_stage1 vdd1 vss in out vbn vcn vcp vls
+
+* INPUT DC BLOCK
+Xcin in gn cap_cmim w=57u l=57u  $ 4.9 pF, 4.6 ohm at 7 GHz in series with Lg
+Xcp gn gp cap_cmim w=32u l=32u  $ 1.5 pF, 13x Cgs of Mp1
+
+* GATE BIAS
+Xrbn gn vbn vss rhigh w=0.5u l=6u  $ 20 kohm, F adds 0.01
+Xrbp gp mid vss rhigh w=0.5u l=6u  $ 20 kohm
+
+* INPUT PAIR
+XMn1 xn gn vss vss sg13_lv_nmos w=64u l=0.13u ng=128  $ 25 uA/um, gm/ID 9, Cgd 28 fF
+XMp1 xp gp vdd1 vdd1 sg13_lv_pmos w=96u l=0.13u ng=192  $ 17 uA/um, gm/ID 8, Cgd 38 fF
+
+* CASCODES
+XMn2 out vcn xn vss sg13_lv_nmos w=32u l=0.13u ng=64  $ half of Mn1, gm2 ro2 7, less C_L and more Re(Zin)
+XMp2 out vcp xp vdd1 sg13_lv_pmos w=64u l=0.13u ng=128  $ two thirds of Mp1
+
+* CASCODE GATE DECOUPLING
+Xcdn vcn vss cap_cmim w=36u l=36u  $ 2 pF, holds the gate against Cgd current from out
+Xcdp vcp vdd1 cap_cmim w=36u l=36u  $ 2 pF
+
+* PMOS SELF-BIAS
+* Mp1 takes its DC from out through Xr1, so it absorbs the current difference between
+* Mn1 and its replica. Xmsh and Xmpu shift mid below out by as much as the replica needs
+* to sit at vdd/2, so out rests near vdd/2 at every corner rather than one Vgs from vdd1.
+Xr1 out mid vss rhigh w=0.5u l=134u  $ 430 kohm, 1.7 us with Xcmid
+Xcmid mid vss cap_cmim w=36u l=36u  $ 2 pF
+XMsh mid vls vss vss sg13_lv_nmos w=0.3u l=8u ng=1  $ level-shift sink, copy of the replica's
+XMpu mid vss vdd1 vdd1 sg13_lv_pmos w=0.3u l=10u ng=1  $ 1 uA pull-up, lets the shift go negative
+
+.ends lna_stage1

@@ -1,0 +1,1 @@
+"""Scripts, measurements and model of the closematch_lna macro."""

@@ -47,7 +47,7 @@ foreach dbm -40 -34 -30 -27 -25 -23 -22 -21 -19 -17 -15 -12
   reset
   save v(src) v(rfout) v(vdd) v(vdd1) v(xdut.o1) v(xdut.o2) v(xdut.xs1.xn) v(xdut.xs1.xp) v(xdut.xs2.xn) v(xdut.xs2.xp) v(xdut.xbuf.src)
   tran 2p 4.2857n 0 2p
-  wrdata tone_$dbm.txt v(src) v(rfout)
+  wrdata tone_$dbm v(src) v(rfout)
 
 * HEADROOM AT THE PEAKS
 * Least Vds over the last 20 cycles, less the device's Vdsat at rest, at -22 dBm.

@@ -60,10 +60,10 @@ Xcc vls vss cap_cmim w=26u l=26u  $ 1 pF, dominant pole of the loop
 * Ib Rc, so the input device keeps Vds = Ib Rc whatever its threshold.
 XMcnb vcn pf vdd vdd sg13_lv_pmos w=2u l=1u ng=2  $ 10 uA
 XMcn vcn vcn sn vss sg13_lv_nmos w=0.17u l=0.13u ng=1  $ 59 uA/um, as Mn2
-Xrcn sn vss vss rhigh w=0.5u l=12.3u  $ 40 kohm, Vds of Mn1 0.3 V
+Xrcn sn vss vss rppd w=0.5u l=90u  $ 46 kohm, rppd for its 10 % spread
 XMcpb vcp iref vss vss sg13_lv_nmos w=8u l=2u ng=16  $ 10 uA
 XMcp vcp vcp sp vdd sg13_lv_pmos w=0.33u l=0.13u ng=1  $ 30 uA/um, as Mp2
-Xrcp vdd sp vss rhigh w=0.5u l=12.3u  $ 40 kohm
+Xrcp vdd sp vss rppd w=0.5u l=80u  $ 41 kohm
 
 * STAGE-2 AND BUFFER BIAS
 XMpg1 vgref pf vdd vdd sg13_lv_pmos w=2u l=1u ng=2
@@ -83,12 +83,12 @@ XM2bp2 vbp2 vcp2 xb_2 vdd sg13_lv_pmos w=0.67u l=0.13u ng=1 $ holds Mbp1 at the 
 * at slow_cold, too close for a current source. The offset current enters at yn.
 XR2an vdd vcn2 vss rhigh w=0.5u l=6.7u b=0 $ 20 kohm, 5 to 14 uA into the copy
 XM2cn vcn2 vcn2 yn_2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ near Mn2 density at 8 uA
-XR2cn yn_2 vss vss rppd w=0.5u l=24u b=0 $ 12 kohm, Mn1 Vds = Vdsat + 0.14 V at typical
+XR2cn yn_2 vss vss rppd w=0.5u l=33.6u b=0 $ 16.8 kohm
 XM2ipn1 xc_2 vbp2 vdd vdd sg13_lv_pmos w=0.67u l=0.13u ng=1 $ 20 uA
 XM2ipn2 yn_2 vcp2 xc_2 vdd sg13_lv_pmos w=0.67u l=0.13u ng=1
 
 * PMOS CASCODE GATE
-XR2cp vdd ypp_2 vss rppd w=0.5u l=25u b=0 $ 12.8 kohm, Mp1 Vsd = Vdsat + 0.12 V at typical
+XR2cp vdd ypp_2 vss rppd w=0.5u l=33.8u b=0 $ 17.3 kohm
 XM2cp vcp2 vcp2 ypp_2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ near Mp2 density at 7 uA
 XR2bc vcp2 vss vss rhigh w=0.5u l=9u b=0 $ 27 kohm, vcp2 is 0.12 V at slow_cold
 

@@ -10,5 +10,6 @@ XMs src vbs vss vss sg13_lv_nmos w=200u l=0.3u ng=400  $ 400 copies of the vbs d
 
 * OUTPUT BLOCK
 XCout src out cap_cmim w=58u l=58u  $ 5 pF, 4.5 ohm at 7 GHz
+XRpin out vss vss rhigh w=0.5u l=15u  $ 50 kohm, holds the pin at DC
 
 .ends lna_buffer

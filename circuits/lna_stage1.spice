@@ -1,6 +1,7 @@
 .subckt lna_stage1 vdd1 vss in out vbn vcn vcp vls
 
 * INPUT DC BLOCK
+Xrpin in vss vss rhigh w=0.5u l=62u  $ 200 kohm, holds the pin at DC, F adds 0.0003
 Xcin in gn cap_cmim w=57u l=57u  $ 4.9 pF, 4.6 ohm at 7 GHz in series with Lg
 Xcp gn gp cap_cmim w=32u l=32u  $ 1.5 pF, 13x Cgs of Mp1
 

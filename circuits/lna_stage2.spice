@@ -35,7 +35,7 @@ XR2 fb gn vss rhigh w=0.5u l=4u b=0  $ 12 kohm, gate pole above 100 MHz
 * filtered by Rs and Cs so that its gain has faded at the loop crossover.
 XRs sense sg vss rhigh w=0.5u l=170u b=0  $ 500 kohm
 XCs sg vss cap_cmim w=37u l=37u  $ 2 pF, sense pole 160 kHz
-XMsn sn sg vss vss sg13_lv_nmos w=0.4u l=20u ng=1  $ sets the trip point with Msp, 0.1 to 1 uA
+XMsn sn sg vss vss sg13_lv_nmos w=0.5u l=14u ng=1  $ sets the trip point with Msp, 0.1 to 1 uA
 XMsp sp sg vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 XMdp sn sn vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 XMpush fb sn vdd vdd sg13_lv_pmos w=1u l=1u ng=1

@@ -103,9 +103,9 @@ def _gain(arguments):
 
 def _compression(arguments):
     folder = Path(arguments.folder)
-    files = sorted(folder.glob("tone_*.txt"))
+    files = sorted(folder.glob("tone_*"))
     if len(files) < 3:
-        raise ToneError(f"{folder}: found {len(files)} tone_*.txt files, need at least three")
+        raise ToneError(f"{folder}: found {len(files)} tone_* files, need at least three")
     powers, gains = [], []
     for path in files:
         time, (source, output) = read_waveforms(path, 2)
@@ -125,7 +125,7 @@ def main(argv=None):
     gain.add_argument("--cycles", type=int, default=25)
     gain.add_argument("--name", default="gain_7g_db")
     gain.set_defaults(run=_gain)
-    compression = commands.add_parser("compression", help="input 1 dB compression from tone_*.txt files")
+    compression = commands.add_parser("compression", help="input 1 dB compression from tone_* files")
     compression.add_argument("folder")
     compression.add_argument("--freq", type=float, default=7e9)
     compression.add_argument("--cycles", type=int, default=20)

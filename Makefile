@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/closematch_lna.toml
 CORNER ?= typical
 
-.PHONY: all tables typ trim core model datasheet test signoff check clean
+.PHONY: all tables typ trim review core model datasheet test signoff check clean
 
 all: tables typ
 
@@ -16,6 +16,14 @@ typ:
 
 trim:
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
+
+# Design-review runs that are no CI row: ten samples at typical and slow_cold, the
+# ff, 85 C, 1.32 V crossing on two samples, and start-up behind a 100 pF port block.
+review:
+	signoff sim $(CONFIG) op --corner typical --samples 10 --out build/review/op_typical
+	signoff sim $(CONFIG) op --corner slow_cold --samples 10 --out build/review/op_slow_cold
+	signoff sim $(CONFIG) op --corner fast_cold --at temp=85 --samples 2 --out build/review/op_ff_hot
+	signoff sim $(CONFIG) startup --corner slow_hot --at cblock=100p --out build/review/startup_100p
 
 core:
 	@echo "make core: the drawn core is not built yet (listed in signoff/pending)" >&2

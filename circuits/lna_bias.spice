@@ -33,8 +33,8 @@ XMr1 xr vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=8  $ 1/16 of Mn1
 * REPLICA
 XMq1 xq vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=8  $ 1/16 of Mn1
 XMq2 outr vcn xq vss sg13_lv_nmos w=2u l=0.13u ng=4
-XMq3 outr vcp xpq vdd sg13_lv_pmos w=4u l=0.13u ng=8  $ 1/16 of Mp2
-XMq4 xpq midr vdd vdd sg13_lv_pmos w=6u l=0.13u ng=12  $ 1/16 of Mp1
+XMq3 outr vcp xpq vdd sg13_lv_pmos w=3u l=0.13u ng=6  $ 1/16 of Mp2
+XMq4 xpq midr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=8  $ 1/16 of Mp1
 
 * REPLICA SELF-BIAS
 * The same shift network as stage 1, device for device, so that vls gives the same shift there.
@@ -62,7 +62,7 @@ XMcnb vcn pf vdd vdd sg13_lv_pmos w=2u l=1u ng=2  $ 10 uA
 XMcn vcn vcn sn vss sg13_lv_nmos w=0.17u l=0.13u ng=1  $ 59 uA/um, as Mn2
 Xrcn sn vss vss rppd w=0.5u l=90u  $ 46 kohm, rppd for its 10 % spread
 XMcpb vcp iref vss vss sg13_lv_nmos w=8u l=2u ng=16  $ 10 uA
-XMcp vcp vcp sp vdd sg13_lv_pmos w=0.33u l=0.13u ng=1  $ 30 uA/um, as Mp2
+XMcp vcp vcp sp vdd sg13_lv_pmos w=0.25u l=0.13u ng=1  $ 40 uA/um, as Mp2
 Xrcp vdd sp vss rppd w=0.5u l=80u  $ 41 kohm
 
 * STAGE-2 AND BUFFER BIAS

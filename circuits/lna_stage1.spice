@@ -3,19 +3,19 @@
 * INPUT DC BLOCK
 Xrpin in vss vss rhigh w=0.5u l=62u  $ 200 kohm, holds the pin at DC, F adds 0.0003
 Xcin in gn cap_cmim w=57u l=57u  $ 4.9 pF, 4.6 ohm at 7 GHz in series with Lg
-Xcp gn gp cap_cmim w=32u l=32u  $ 1.5 pF, 13x Cgs of Mp1
+Xcp gn gp cap_cmim w=32u l=32u  $ 1.5 pF, 20x Cgs of Mp1
 
 * GATE BIAS
 Xrbn gn vbn vss rhigh w=0.5u l=6u  $ 20 kohm, F adds 0.01
 Xrbp gp mid vss rhigh w=0.5u l=6u  $ 20 kohm
 
 * INPUT PAIR
-XMn1 xn gn vss vss sg13_lv_nmos w=64u l=0.13u ng=128  $ 25 uA/um, gm/ID 9, Cgd 28 fF
-XMp1 xp gp vdd1 vdd1 sg13_lv_pmos w=96u l=0.13u ng=192  $ 17 uA/um, gm/ID 8, Cgd 38 fF
+XMn1 xn gn vss vss sg13_lv_nmos w=64u l=0.13u ng=128  $ 30 uA/um at 1.9 mA, gm/ID 8, Cgd 30 fF
+XMp1 xp gp vdd1 vdd1 sg13_lv_pmos w=64u l=0.13u ng=128  $ 30 uA/um at 1.9 mA, less Cin for a larger Lg
 
 * CASCODES
 XMn2 out vcn xn vss sg13_lv_nmos w=32u l=0.13u ng=64  $ half of Mn1, gm2 ro2 7, less C_L and more Re(Zin)
-XMp2 out vcp xp vdd1 sg13_lv_pmos w=64u l=0.13u ng=128  $ two thirds of Mp1
+XMp2 out vcp xp vdd1 sg13_lv_pmos w=48u l=0.13u ng=96  $ 3/4 of Mp1
 
 * CASCODE GATE DECOUPLING
 Xcdn vcn vss cap_cmim w=36u l=36u  $ 2 pF, holds the gate against Cgd current from out

@@ -156,7 +156,7 @@ def s11_db(network):
 
 
 def mu(network):
-    """Edwards-Sinsky stability factor seen from the input."""
+    """Edwards-Sinsky geometric stability factor mu."""
     s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
     s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
     delta = s11 * s22 - s12 * s21

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan of closematch_lna was read by reviewers who had no part in it and were given only the
+specification and the plan. They worked cases by hand and reported the faults they could show.
+A second reading of the plan added two cases. The plan carries the fixes, and each finding
+below names the test or run that covers it in this project, with what that run gave.
+
+Figures are from the schematic (sg13_lv transistors, kit passives, estimated wire loads),
+made by ``signoff sim`` or ``signoff run`` on ``signoff/closematch_lna.toml``. The runs that
+are not CI rows are made by ``make review`` and were run once for this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - 1
+     - The simplified match relation overstated R_dev (11.8 ohm, not 31 ohm), so S11 reached
+       -7.6 dB at 7.5 GHz.
+     - serious
+     - Sized from the exact relation R_dev = G/(G² + B²), no added feedback capacitor.
+     - sparam prints ``re_zin_7g`` beside ``re_zin_hand``. At typical 22 ohm simulated against
+       16 ohm from the relation, with C_L taken from the stage-1 gain. S11 is still missed
+       (see the note on the input real part), and the row is pending.
+   * - 2
+     - A stage 2 at 0.3 to 0.5 um would load stage 1 with about 0.5 pF.
+     - serious
+     - Stage 2 at 0.13 um. Its input is now about 100 fF, above the plan's 60 fF, because the
+       capacitive divider at its input cost 10 dB of gain and was removed.
+     - sparam prints the gains ``a1_7g``, ``a2_7g``, ``a3_7g`` and ``cl_ff``, and S21 at 8 GHz.
+       At typical S21 is 14.2 dB at 7 GHz and 10.8 dB at 8 GHz.
+   * - 3
+     - A self-biased stage 2 at 0.13 um runs out of supply at slow_cold and loses current at
+       slow_hot.
+     - serious
+     - Stage 2 takes its current from vbp2 on a coupled PMOS gate, and self-biases its NMOS.
+     - sparam prints ``istage2_ma`` at every corner: 1.45 mA at typical, 1.06 to 1.13 mA at
+       slow_cold over ten samples.
+   * - 4
+     - Stage 1 copied open-loop from its replica drove stage 2 to a rail with mismatch.
+     - serious
+     - Stage 1 is AC-coupled to stage 2 and Mp1 self-biases from the stage-1 output.
+     - op bench on ten samples (``make review``): at typical vo1 0.56 to 0.63 V and vo2 0.62
+       to 0.65 V, at slow_cold vo1 0.50 to 0.56 V and vo2 0.61 to 0.63 V. The margins are in
+       the op records.
+   * - 5
+     - A fixed cascode ladder does not track threshold and leaves no output window at ff,
+       85 C, 1.32 V.
+     - serious
+     - Cascode gates from diode copies plus an Ib Rc drop (rppd, for its spread of about 10 %).
+     - op bench at every corner and at ff, 85 C, 1.32 V. The input devices still fall below
+       Vdsat at the slow corners (about -0.09 V for Mn1 of stage 1 at slow_cold), and S21 and
+       NF miss there. Pending.
+   * - 6
+     - The swings at -22 dBm exceed the device windows, and S21 was budgeted at 7 GHz only.
+     - serious
+     - Budget at 8 GHz and slow_hot. The stage-2 divider was removed for gain (case 2).
+     - compression prints each device's Vds - Vdsat at the peaks at -22 dBm, and the
+       compression row is judged at typical.
+   * - 7
+     - The start-up row read only the stage-1 current, so a latched bias loop passed.
+     - serious
+     - Settled means stage-1 current within 2 %, replica output within 20 mV of vdd/2 and
+       both stage outputs within 20 mV of their operating point, from vbn at 0 and at vdd. An
+       unsettled run counts as its own length.
+     - startup at every corner: 2.1 to 4.8 us. The swapped-input fault is not written yet
+       (pending).
+   * - 8
+     - A 2.2 us function transient at 1 ps is hours per corner.
+     - serious
+     - Settling at a 1 ns step, 25 cycles of the tone at 2 ps.
+     - function at every corner, about 1 minute each.
+   * - 9
+     - A single feedback resistor in stage 2 turns the match negative near 1 GHz.
+     - moderate
+     - Two rhigh with a cap_cmim between them.
+     - sparam prints ``mu_min_low`` below 1 GHz (1.01 at typical, from 0.1 GHz), and
+       loop_stage2 reads 64 degrees at typical.
+   * - 10
+     - Start-up through 20 kohm into the source's DC block takes too long.
+     - moderate
+     - A 5 pF cap_cmim block at the input of stage 1.
+     - startup at slow_hot with a 100 pF port block (``make review``): 4.8 us, the same as
+       with 20 pF.
+   * - 11
+     - A 3 dB pad at 290 K cannot catch a wrong reference temperature.
+     - moderate
+     - Noise referred to 290 K at every circuit temperature.
+     - ``tests/test_rf.py``: 2.88, 3.09, 3.49 and 3.01 dB for the pad at 0, 27, 85 and
+       16.85 C, and the planted factor of 2 fails them.
+   * - 12
+     - A cap-bank fault moves model and transistors alike.
+     - moderate
+     - Caught by the s11 row and a project row on the model's S11.
+     - Not built yet. The fault and the rows are pending.
+   * - 13
+     - Self-biased outputs sit one Vgs from a rail, so both stages lose headroom at
+       slow_cold.
+     - serious
+     - A level-shift current at the self-bias node of each stage. In stage 1 the error
+       amplifier sets it through the replica, in stage 2 an output sense inverter does.
+     - op bench: vo1 within 70 mV and vo2 within 40 mV of vdd/2 at typical and slow_cold over
+       ten samples.
+   * - 14
+     - R_dev falls with C_L below 50 ohm, so the cap trim always ends at code 0, and a unit
+       ten times too large escapes.
+     - serious
+     - Held. The trim does pick code 0 at every corner. A project row on the S21 step between
+       cap codes 0 and 7 is to come with the planted bank fault.
+     - sparam and trim print ``cap_code`` (0 everywhere). Pending.

@@ -45,8 +45,8 @@ XMshr midr vlsr vss vss sg13_lv_nmos w=0.3u l=8u ng=1
 XMpur midr vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
 
 * ERROR AMPLIFIER
-* vref is the non-inverting input, so vls rises when outr falls below vdd/2.
-Xrr1 vdd vref vss rhigh w=0.5u l=62u  $ 200 kohm divider, 3 uA
+* vref is the non-inverting input, so vls rises when outr falls below vref.
+Xrr1 vdd vref vss rhigh w=0.5u l=72.8u  $ vref 0.46 vdd, 3 uA, more room for the PMOS pair
 Xrr2 vref vss vss rhigh w=0.5u l=62u
 XMet tail iref vss vss sg13_lv_nmos w=8u l=2u ng=16  $ 10 uA tail
 XMe1 ea vref tail vss sg13_lv_nmos w=4u l=1u ng=4
@@ -63,7 +63,7 @@ XMcn vcn vcn sn vss sg13_lv_nmos w=0.17u l=0.13u ng=1  $ 59 uA/um, as Mn2
 Xrcn sn vss vss rppd w=0.5u l=90u  $ 46 kohm, rppd for its 10 % spread
 XMcpb vcp iref vss vss sg13_lv_nmos w=8u l=2u ng=16  $ 10 uA
 XMcp vcp vcp sp vdd sg13_lv_pmos w=0.25u l=0.13u ng=1  $ 40 uA/um, as Mp2
-Xrcp vdd sp vss rppd w=0.5u l=80u  $ 41 kohm
+Xrcp vdd sp vss rppd w=0.5u l=87u  $ 44.5 kohm
 
 * STAGE-2 AND BUFFER BIAS
 XMpg1 vgref pf vdd vdd sg13_lv_pmos w=2u l=1u ng=2

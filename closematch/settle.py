@@ -36,12 +36,12 @@ def read_reference(path):
     return found
 
 
-def settled(signals, reference, current_pct=2.0, window=0.02):
+def settled(signals, reference, share, current_pct=2.0, window=0.02):
     """True where the circuit is at its operating point: stage-1 current within current_pct of
-    the reference, replica output within `window` of half the supply, and both stage outputs
-    within `window` of their reference."""
+    the reference, replica output within `window` of `share` of the supply, and both stage
+    outputs within `window` of their reference."""
     current = np.abs(signals["istage1"] - reference["istage1"]) <= abs(reference["istage1"]) * current_pct / 100
-    replica = np.abs(signals["replica"] - signals["supply"] / 2) <= window
+    replica = np.abs(signals["replica"] - signals["supply"] * share) <= window
     first = np.abs(signals["stage1_out"] - reference["stage1_out"]) <= window
     second = np.abs(signals["stage2_out"] - reference["stage2_out"]) <= window
     return current & replica & first & second
@@ -65,6 +65,7 @@ def main(argv=None):
     parser.add_argument("reference")
     parser.add_argument("waveforms", nargs="+")
     parser.add_argument("--start", type=float, required=True, help="end of the supply ramp, s")
+    parser.add_argument("--share", type=float, required=True, help="replica output target as a share of the supply")
     arguments = parser.parse_args(argv)
     try:
         reference = read_reference(arguments.reference)
@@ -72,7 +73,7 @@ def main(argv=None):
         for path in arguments.waveforms:
             time, columns = read_waveforms(path, len(SIGNALS))
             signals = dict(zip(SIGNALS, columns))
-            found = settle_time(time, settled(signals, reference), arguments.start)
+            found = settle_time(time, settled(signals, reference, arguments.share), arguments.start)
             # An unsettled run counts as its own length after the ramp.
             times.append(time[-1] - arguments.start if found is None else found)
             lines.append(f"settle_{Path(path).stem}_us = {times[-1] * 1e6:.4f}")

@@ -10,8 +10,8 @@ Xrbn gn vbn vss rhigh w=0.5u l=6u  $ 20 kohm, F adds 0.01
 Xrbp gp mid vss rhigh w=0.5u l=6u  $ 20 kohm
 
 * INPUT PAIR
-XMn1 xn gn vss vss sg13_lv_nmos w=64u l=0.13u ng=128  $ 30 uA/um at 1.9 mA, gm/ID 8, Cgd 30 fF
-XMp1 xp gp vdd1 vdd1 sg13_lv_pmos w=64u l=0.13u ng=128  $ 30 uA/um at 1.9 mA, less Cin for a larger Lg
+XMn1 xn gn vss vss sg13_lv_nmos w=64u l=0.13u ng=128  $ 30 uA/um at 1.9 mA, gm/ID 8.5, Cgd 31 fF
+XMp1 xp gp vdd1 vdd1 sg13_lv_pmos w=64u l=0.13u ng=128  $ gm/ID 5.7, Cgd 29 fF, narrow for less Cin and a larger Lg
 
 * CASCODES
 XMn2 out vcn xn vss sg13_lv_nmos w=32u l=0.13u ng=64  $ half of Mn1, gm2 ro2 7, less C_L and more Re(Zin)
@@ -23,8 +23,9 @@ Xcdp vcp vdd1 cap_cmim w=36u l=36u  $ 2 pF
 
 * PMOS SELF-BIAS
 * Mp1 takes its DC from out through Xr1, so it absorbs the current difference between
-* Mn1 and its replica. Xmsh and Xmpu shift mid below out by as much as the replica needs
-* to sit at vdd/2, so out rests near vdd/2 at every corner rather than one Vgs from vdd1.
+* Mn1 and its replica. Xmsh and Xmpu shift mid from out by as much as the replica needs
+* to sit at its reference (0.46 vdd), so out rests there at every corner rather than one
+* Vgs below vdd1.
 Xr1 out mid vss rhigh w=0.5u l=134u  $ 430 kohm, 1.7 us with Xcmid
 Xcmid mid vss cap_cmim w=36u l=36u  $ 2 pF
 XMsh mid vls vss vss sg13_lv_nmos w=0.3u l=8u ng=1  $ level-shift sink, copy of the replica's

@@ -1,7 +1,7 @@
 .subckt lna_stage2 vdd vss in out sense vbp2 vcn2 vcp2
 
 * INPUT PAIR
-XMn1 xn gn vss vss sg13_lv_nmos w=24u l=0.13u ng=24  $ 58 uA/um at 1.4 mA, gm/ID 7, Cgg 31 fF with overlaps
+XMn1 xn gn vss vss sg13_lv_nmos w=24u l=0.13u ng=24  $ 58 uA/um at 1.4 mA, gm/ID 6.5, Cgg 34 fF with overlaps
 XMp1 xp gp vdd vdd sg13_lv_pmos w=46.9u l=0.13u ng=70  $ 70 copies of the vbp2 diode finger, 30 uA/um
 
 * CASCODES
@@ -26,7 +26,7 @@ XRbp vbp2 gp vss rhigh w=0.5u l=3.2u b=0  $ 10 kohm, 1 % loss at 7 GHz
 * Both feedback paths start at sense, which the parent ties to out. A bench can open the
 * loop there to measure it.
 XR1 sense fb vss rhigh w=0.5u l=180u b=0  $ 530 kohm, sets the filter pole with Cf
-XCf fb vss cap_cmim w=60u l=60u  $ 5.4 pF, loop crossover 3 MHz
+XCf fb vss cap_cmim w=60u l=60u  $ 5.4 pF, loop crossover 1 to 2 MHz
 XR2 fb gn vss rhigh w=0.5u l=4u b=0  $ 12 kohm, gate pole above 100 MHz
 
 * OUTPUT CENTERING

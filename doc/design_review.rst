@@ -24,38 +24,40 @@ are not CI rows are made by ``make review`` and were run once for this table.
        -7.6 dB at 7.5 GHz.
      - serious
      - Sized from the exact relation R_dev = G/(G² + B²), no added feedback capacitor.
-     - sparam prints ``re_zin_7g`` beside ``re_zin_hand``. At typical 22 ohm simulated against
-       16 ohm from the relation, with C_L taken from the stage-1 gain. S11 is still missed
-       (see the note on the input real part), and the row is pending.
+     - sparam prints ``re_zin_7g`` beside ``re_zin_hand``. At typical 26.1 ohm simulated
+       against 20.1 ohm from the relation (gm1 26.4 mS, Cgd1 59 fF, gm2 ro2 6.9, C_L 235 fF
+       taken from the stage-1 gain). S11 is met at typical (-8.7 dB) and missed at the slow
+       corners (-6.9 dB), pending.
    * - 2
      - A stage 2 at 0.3 to 0.5 um would load stage 1 with about 0.5 pF.
      - serious
      - Stage 2 at 0.13 um. Its input is now about 100 fF, above the plan's 60 fF, because the
        capacitive divider at its input cost 10 dB of gain and was removed.
-     - sparam prints the gains ``a1_7g``, ``a2_7g``, ``a3_7g`` and ``cl_ff``, and S21 at 8 GHz.
-       At typical S21 is 14.2 dB at 7 GHz and 10.8 dB at 8 GHz.
+     - sparam prints the gains ``a1_7g``, ``a2_7g``, ``a3_7g`` (2.56, 1.62 and 0.50 at typical)
+       and ``cl_ff``, and S21 at 8 GHz. At typical S21 is 14.9 dB at 7 GHz and 11.2 dB at
+       8 GHz.
    * - 3
      - A self-biased stage 2 at 0.13 um runs out of supply at slow_cold and loses current at
        slow_hot.
      - serious
      - Stage 2 takes its current from vbp2 on a coupled PMOS gate, and self-biases its NMOS.
-     - sparam prints ``istage2_ma`` at every corner: 1.45 mA at typical, 1.06 to 1.13 mA at
+     - sparam and op print ``istage2_ma``: 1.38 to 1.53 mA at typical and 1.11 to 1.22 mA at
        slow_cold over ten samples.
    * - 4
      - Stage 1 copied open-loop from its replica drove stage 2 to a rail with mismatch.
      - serious
      - Stage 1 is AC-coupled to stage 2 and Mp1 self-biases from the stage-1 output.
-     - op bench on ten samples (``make review``): at typical vo1 0.56 to 0.63 V and vo2 0.62
-       to 0.65 V, at slow_cold vo1 0.50 to 0.56 V and vo2 0.61 to 0.63 V. The margins are in
-       the op records.
+     - op bench on ten samples (``make review``): at typical vo1 0.53 to 0.58 V and vo2 0.57
+       to 0.59 V, at slow_cold vo1 0.46 to 0.53 V and vo2 0.56 to 0.58 V. Neither stage goes
+       near a rail.
    * - 5
      - A fixed cascode ladder does not track threshold and leaves no output window at ff,
        85 C, 1.32 V.
      - serious
      - Cascode gates from diode copies plus an Ib Rc drop (rppd, for its spread of about 10 %).
-     - op bench at every corner and at ff, 85 C, 1.32 V. The input devices still fall below
-       Vdsat at the slow corners (about -0.09 V for Mn1 of stage 1 at slow_cold), and S21 and
-       NF miss there. Pending.
+     - op bench (``make review``). At slow_cold the input devices fall 0.06 to 0.16 V below
+       Vdsat while the cascodes keep 0.06 to 0.17 V, and S21 and NF miss there. At ff, 85 C,
+       1.32 V the cascodes fall up to 0.07 V below Vdsat. Pending.
    * - 6
      - The swings at -22 dBm exceed the device windows, and S21 was budgeted at 7 GHz only.
      - serious
@@ -65,27 +67,28 @@ are not CI rows are made by ``make review`` and were run once for this table.
    * - 7
      - The start-up row read only the stage-1 current, so a latched bias loop passed.
      - serious
-     - Settled means stage-1 current within 2 %, replica output within 20 mV of vdd/2 and
-       both stage outputs within 20 mV of their operating point, from vbn at 0 and at vdd. An
+     - Settled means stage-1 current within 2 %, replica output within 20 mV of its target
+       (0.46 vdd) and both stage outputs within 20 mV of their operating point, from vbn at 0 and at vdd. An
        unsettled run counts as its own length.
-     - startup at every corner: 2.1 to 4.8 us. The swapped-input fault is not written yet
+     - startup at every corner: 2.2 to 5.0 us. The swapped-input fault is not written yet
        (pending).
    * - 8
      - A 2.2 us function transient at 1 ps is hours per corner.
      - serious
      - Settling at a 1 ns step, 25 cycles of the tone at 2 ps.
-     - function at every corner, about 1 minute each.
+     - function at every corner within the whole ``signoff run``, whose spec check took
+       104 s on eight cores.
    * - 9
      - A single feedback resistor in stage 2 turns the match negative near 1 GHz.
      - moderate
      - Two rhigh with a cap_cmim between them.
-     - sparam prints ``mu_min_low`` below 1 GHz (1.01 at typical, from 0.1 GHz), and
-       loop_stage2 reads 64 degrees at typical.
+     - sparam prints ``mu_min_low`` from 0.1 to 1 GHz (1.008 to 1.012 over the corners), and
+       loop_stage2 reads 59 to 67 degrees.
    * - 10
      - Start-up through 20 kohm into the source's DC block takes too long.
      - moderate
      - A 5 pF cap_cmim block at the input of stage 1.
-     - startup at slow_hot with a 100 pF port block (``make review``): 4.8 us, the same as
+     - startup at slow_hot with a 100 pF port block (``make review``): 5.0 us, the same as
        with 20 pF.
    * - 11
      - A 3 dB pad at 290 K cannot catch a wrong reference temperature.
@@ -104,8 +107,9 @@ are not CI rows are made by ``make review`` and were run once for this table.
      - serious
      - A level-shift current at the self-bias node of each stage. In stage 1 the error
        amplifier sets it through the replica, in stage 2 an output sense inverter does.
-     - op bench: vo1 within 70 mV and vo2 within 40 mV of vdd/2 at typical and slow_cold over
-       ten samples.
+     - op bench on ten samples: vo1 within 45 mV of its target of 0.46 vdd and vo2 within
+       45 mV of vdd/2 at typical and slow_cold. Stage 1 is centred a little low to give its
+       PMOS pair more room.
    * - 14
      - R_dev falls with C_L below 50 ohm, so the cap trim always ends at code 0, and a unit
        ten times too large escapes.

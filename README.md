@@ -13,7 +13,7 @@ follow. A replica of stage 1 with a 4-bit current trim sets the stage-1 current,
 cap_cmim bank on the stage-1 load trims the match.
 
 ```
-            Lg 1.9 nH, Q 10
+            Lg 2.4 nH, Q 10
  in o--------^^^^------> lna_stage1 --+--> lna_stage2 -----> lna_buffer -----o out
                          5 pF block   |    0.6 pF coupled,   NMOS follower,
                          Mn1 from vbn |    self-biased NMOS  5 pF block
@@ -30,23 +30,28 @@ the tone analysis are the Python package `closematch`.
 ## Results
 
 All figures are from the schematic (transistors, kit passives and estimated wire loads, no
-layout yet), made by `signoff run signoff/closematch_lna.toml` on the tree of this commit.
-The limits are the specification's.
+layout yet), made by `signoff run signoff/closematch_lna.toml` on the tree of this commit,
+which ended SIGNOFF OPEN. The limits are the specification's.
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| S21, lowest from 6 to 8 GHz | at least 11 dB | 10.8 dB (14.2 dB at 7 GHz) | 5.2 dB, slow_cold | missed |
-| NF at 7 GHz | at most 4.5 dB | 3.2 dB | 5.5 dB, slow_hot | missed |
-| S11, highest from 6.5 to 7.5 GHz | at most -8 dB | -7.1 dB | -5.8 dB, slow_cold | missed |
-| Input 1 dB compression at 7 GHz | at least -22 dBm | -23.9 dBm | (typical only) | missed |
-| Stability factor mu, 1 to 20 GHz | above 1 | see run | see run | met |
-| Stage-1 current after trim, 10 samples | within 4 % | see run | see run | met |
-| Power at 1.2 V and 27 C | at most 22 mW | see run | see run | met |
-| Tone gain from power-up, 7 GHz | at least 11 dB | 13.0 dB | 6.8 dB, slow_hot | met at typical |
-| Bias loop phase margin | at least 45 deg | 61 deg | see run | met |
-| Stage-2 loop phase margin | at least 45 deg | 64 deg | see run | met |
-| Start-up | at most 10 us | see run | 4.8 us, slow_hot | met |
-| NF stretch at typical | at most 3 dB | 3.2 dB | | missed (stretch) |
+| Row | Limit | typical | slow_hot | fast_cold | slow_cold | Status |
+|---|---|---|---|---|---|---|
+| S21, lowest from 6 to 8 GHz (dB) | at least 11 | 11.2 | 3.2 | 14.4 | 4.9 | missed at slow corners |
+| NF at 7 GHz (dB) | at most 4.5 | 2.89 | 5.59 | 2.32 | 4.37 | missed at slow_hot |
+| S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -8.72 | -6.85 | -8.74 | -6.93 | missed at slow corners |
+| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -27.1 | | | | missed |
+| Stability factor mu, 1 to 20 GHz | above 1 | 1.51 | 1.60 | 1.40 | 1.48 | met |
+| Stage-1 current after trim, 10 samples each (%) | within 4 | -1.7 to 1.5 over typical, slow_hot and fast_cold | | | | met |
+| Power at 1.2 V and 27 C (mW) | at most 22 | 15.2 | 13.9 | 16.5 | 14.1 | met |
+| Tone gain from power-up, 7 GHz (dB) | at least 11 | 14.9 | 6.8 | 18.0 | 8.5 | met at typical only |
+| Bias loop phase margin (deg) | at least 45 | 61 | 76 | 61 | 72 | met |
+| Stage-2 loop phase margin (deg) | at least 45 | 60 | 63 | 59 | 67 | met |
+| Start-up (us) | at most 10 | 3.6 | 5.0 | 2.2 | 2.7 | met |
+| NF stretch at typical (dB) | at most 3 | 2.89 | | | | met (stretch) |
+
+S21 at 7 GHz is 14.9 dB at typical. The corners are the specification's: typical (tt, 1.2 V,
+27 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, 0 C) and slow_cold (ss, 1.08 V, 0 C),
+and the power and trim rows are taken at 27 C and 1.2 V on each corner's process. The model,
+trim-register and flow rows have no bench yet.
 
 The rows not met, and every part not built yet, are listed in `signoff/pending`, which CI
 prints. The model, the trim register and its flow, the drawn core and the planted circuit

@@ -8,7 +8,8 @@ at the input that the exact relation of the plan does not hold. With the gates h
 is the plan's relation alone, and with C_L near 250 fF rather than 105 fF it gives only about
 7 ohm of device resistance.
 
-Status: open. The cap trim already picks code 0 (least C_L). The ways left are a smaller
-C_L (smaller stage-1 cascodes and stage-2 input) and a larger gate inductor with smaller
-input devices, which the next round of sizing must weigh against gain and noise. The s11
-row stays in signoff/pending.
+Fix so far: the stage-1 PMOS went from 96 um to 64 um (and its cascode to 48 um), which lowers
+the input capacitance, and the gate inductor from 1.9 nH to 2.4 nH, which raises R_dev as the
+square of omega Lg. Re(Zin) is now 26 ohm and S11 is -8.7 dB at typical and fast_cold, but
+-6.9 dB at the slow corners (whole signoff run, schematic). The cap trim picks code 0 (least
+C_L) everywhere. The s11 row stays pending for the slow corners.

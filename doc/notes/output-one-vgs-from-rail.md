@@ -9,12 +9,14 @@ tracking current cannot remove it.
 Fix in stage 1: Xmsh sinks and Xmpu sources a small current at the node between the output
 and Mp1's gate filter, so that the gate sits below or above the output as needed. The replica
 in lna_bias carries the same network, and the error amplifier drives vls so that the replica
-output sits at vdd/2. Stage 1 then rests within 15 mV of vdd/2 from slow_cold to ff, 85 C,
-1.32 V (operating-point runs with ideal cascode sources, first cut).
+output sits at its reference. The reference is 0.46 vdd rather than vdd/2, because the PMOS
+pair needs more room than the NMOS pair. Stage 1 then rests within 45 mV of 0.46 vdd over ten
+samples at typical and slow_cold (make review, schematic).
 
 Fix in stage 2: a small inverter senses the output through a 500 kohm and 2 pF lag and pushes
 or pulls up to about 1 uA into the self-bias filter node, which holds the output within 30 mV
-of vdd/2 at the four corners and at ff, 85 C, 1.32 V (scratch benches of the first cut).
+of vdd/2 at the four corners and at ff, 85 C, 1.32 V (scratch benches of the first cut), and
+within 45 mV over ten samples at typical and slow_cold (make review, schematic).
 
 Note that the error amplifier now drives the level-shift current, not vbn. vbn is the gate of
 a cascoded 1/16 copy of Mn1 fed by the trim DAC, so the trim still sets the stage current.

@@ -114,6 +114,8 @@ are not CI rows are made by ``make review`` and were run once for this table.
      - R_dev falls with C_L below 50 ohm, so the cap trim always ends at code 0, and a unit
        ten times too large escapes.
      - serious
-     - Held. The trim does pick code 0 at every corner. A project row on the S21 step between
-       cap codes 0 and 7 is to come with the planted bank fault.
-     - sparam and trim print ``cap_code`` (0 everywhere). Pending.
+     - Held. The trim does pick code 0 at every corner, and the budgets are taken at that
+       code. The project row capbank_step holds the S21 change at 7 GHz from code 0 to
+       code 7 between 0.5 and 2.5 dB, and the planted oversize unit is to be aimed at it.
+     - sparam and trim print ``cap_code`` (0 everywhere). capbank reads 1.25, 1.57, 0.99 and
+       1.27 dB at typical, slow_hot, fast_cold and slow_cold. The planted fault is pending.

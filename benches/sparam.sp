@@ -42,10 +42,13 @@ let cl_ff = cl * 1e15
 let cgd1_ff = cgd1 * 1e15
 let gm1_ms = gm1 * 1e3
 let a1_7g = a1
+* Stage-2 input from the currents through its two 603 fF coupling capacitors
+let ycoupling = j(w * 603e-15)
+let yin2 = ycoupling * (2 * v(xdut.o1) - v(xdut.xs2.gn) - v(xdut.xs2.gp)) / v(xdut.o1)
+let cin2_ff = imag(yin2) / w * 1e15
 let a2_7g = mag(v(xdut.o2) / v(xdut.o1))
 let a3_7g = mag(v(rfout) / v(xdut.o2))
-let agate_7g = mag(v(xdut.xs1.gn) / (v(rfin) - 0.5 + 0.5))
-print re_zin_7g re_zin_hand gm1_ms cgd1_ff gm2ro2 cl_ff a1_7g a2_7g a3_7g
+print re_zin_7g re_zin_hand gm1_ms cgd1_ff gm2ro2 cl_ff cin2_ff a1_7g a2_7g a3_7g
 .endc
 
 .include margins.spice

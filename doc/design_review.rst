@@ -33,8 +33,9 @@ are not CI rows are made by ``make review`` and were run once for this table.
      - serious
      - Stage 2 at 0.13 um. Its input is now about 100 fF, above the plan's 60 fF, because the
        capacitive divider at its input cost 10 dB of gain and was removed.
-     - sparam prints the gains ``a1_7g``, ``a2_7g``, ``a3_7g`` (2.56, 1.62 and 0.50 at typical)
-       and ``cl_ff``, and S21 at 8 GHz. At typical S21 is 14.9 dB at 7 GHz and 11.2 dB at
+     - sparam prints the stage-2 input from the currents through its coupling capacitors
+       (``cin2_ff``, 103 fF at typical), the stage-1 load ``cl_ff`` (235 fF), the gains
+       ``a1_7g``, ``a2_7g``, ``a3_7g`` (2.56, 1.62 and 0.50) and S21 at 8 GHz. At typical S21 is 14.9 dB at 7 GHz and 11.2 dB at
        8 GHz.
    * - 3
      - A self-biased stage 2 at 0.13 um runs out of supply at slow_cold and loses current at

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/closematch_lna.toml
 CORNER ?= typical
 
-.PHONY: all tables typ trim review core model datasheet test signoff check clean
+.PHONY: all tables typ plots trim review core model datasheet test signoff check clean
 
 all: tables typ
 
@@ -13,6 +13,11 @@ tables:
 typ:
 	signoff sim $(CONFIG) sparam --corner typical
 	signoff sim $(CONFIG) noise --corner typical
+
+# doc/typical.png is generated from the two runs of make typ
+plots: typ
+	$(PYTHON) -m closematch.plots build/signoff/closematch_lna.sim.sparam/spec/sparam/typical/sparam.s2p \
+	  build/signoff/closematch_lna.sim.noise/spec/noise/typical/noise.txt --out doc/typical.png
 
 trim:
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0

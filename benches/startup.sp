@@ -1,5 +1,6 @@
-closematch_lna start-up from a supply ramp, vbn starting at 0 and at vdd
+closematch_lna start-up from a supply ramp, bias nodes starting at 0 and at vdd
 
+* vbn and the stage-2 self-bias and sense filter nodes start together at 0 or at vdd.
 * The codes are the trim register's reset values, bias code 8 and cap code 4, which the
 * bench loads after the ramp as the register would hold them at power-up.
 
@@ -14,7 +15,7 @@ Rsource src rfin 50
 Rload rfout 0 50
 
 .param vbn_start=0
-.ic v(xdut.vbn)={vbn_start}
+.ic v(xdut.vbn)={vbn_start} v(xdut.xs2.fb)={vbn_start} v(xdut.xs2.sg)={vbn_start}
 
 .control
 * OPERATING POINT TO SETTLE TO

@@ -2,7 +2,7 @@
 
 * SIGNAL PATH
 Xlg in gate lna_gate_inductor
-Xs1 vdd1 vss gate o1 vbn vcn vcp vls lna_stage1
+Xs1 vdd1 vss gate o1 o1 vbn vcn vcp vls lna_stage1
 Xcb vdd vss o1 c0 c1 c2 lna_capbank
 Xs2 vdd vss o1 o2 o2 vbp2 vcn2 vcp2 lna_stage2
 Xbuf vdd vss o2 out vbg vbs lna_buffer

@@ -41,12 +41,12 @@ XMq4 xpq midr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=8  $ 1/16 of Mp1
 * Its sink gate vlsr is tied to vls in the parent, where a bench can open the loop.
 Xr1r outr midr vss rhigh w=0.5u l=134u
 Xcmidr midr vss cap_cmim w=2u l=2u  $ 6 fF, keeps the replica pole above the loop crossover
-XMshr midr vlsr vss vss sg13_lv_nmos w=0.3u l=8u ng=1
+XMshr midr vlsr vss vss sg13_lv_nmos w=0.375u l=10u ng=1
 XMpur midr vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
 
 * ERROR AMPLIFIER
-* vref is the non-inverting input, so vls rises when outr falls below vref.
-Xrr1 vdd vref vss rhigh w=0.5u l=72.8u  $ vref 0.46 vdd, 3 uA, more room for the PMOS pair
+* vref is the non-inverting input, so vls rises when outr falls below vdd/2.
+Xrr1 vdd vref vss rhigh w=0.5u l=62u  $ 200 kohm divider, 3 uA
 Xrr2 vref vss vss rhigh w=0.5u l=62u
 XMet tail iref vss vss sg13_lv_nmos w=8u l=2u ng=16  $ 10 uA tail
 XMe1 ea vref tail vss sg13_lv_nmos w=4u l=1u ng=4

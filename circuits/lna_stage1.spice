@@ -1,4 +1,4 @@
-.subckt lna_stage1 vdd1 vss in out vbn vcn vcp vls
+.subckt lna_stage1 vdd1 vss in out sense vbn vcn vcp vls
 
 * INPUT DC BLOCK
 Xrpin in vss vss rhigh w=0.5u l=62u  $ 200 kohm, holds the pin at DC, F adds 0.0003
@@ -24,11 +24,11 @@ Xcdp vcp vdd1 cap_cmim w=36u l=36u  $ 2 pF
 * PMOS SELF-BIAS
 * Mp1 takes its DC from out through Xr1, so it absorbs the current difference between
 * Mn1 and its replica. Xmsh and Xmpu shift mid from out by as much as the replica needs
-* to sit at its reference (0.46 vdd), so out rests there at every corner rather than one
-* Vgs below vdd1.
-Xr1 out mid vss rhigh w=0.5u l=134u  $ 430 kohm, 1.7 us with Xcmid
+* to sit at vdd/2, so out rests near vdd/2 at every corner rather than one Vgs below vdd1.
+* Xr1 starts at sense, which the parent ties to out, so a bench can open this loop.
+Xr1 sense mid vss rhigh w=0.5u l=134u  $ 430 kohm, 1.7 us with Xcmid
 Xcmid mid vss cap_cmim w=36u l=36u  $ 2 pF
-XMsh mid vls vss vss sg13_lv_nmos w=0.3u l=8u ng=1  $ level-shift sink, copy of the replica's
+XMsh mid vls vss vss sg13_lv_nmos w=0.375u l=10u ng=1  $ level-shift sink, copy of the replica's, long for matching
 XMpu mid vss vdd1 vdd1 sg13_lv_pmos w=0.3u l=10u ng=1  $ 1 uA pull-up, lets the shift go negative
 
 .ends lna_stage1

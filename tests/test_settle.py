@@ -78,3 +78,11 @@ def test_replica_share():
     signals["replica"] = np.where(time >= 2e-6, 0.552, 0.2)
     assert settle.settle_time(time, settle.settled(signals, REFERENCE, 0.5), 1e-6) is None
     assert settle.settle_time(time, settle.settled(signals, REFERENCE, 0.46), 1e-6) == pytest.approx(1e-6, abs=2 * (time[1] - time[0]))
+
+
+def test_output_off_centre():
+    time, signals = run(2e-6)
+    reference = dict(REFERENCE, stage2_out=0.75)
+    signals["stage2_out"] = np.where(time >= 2e-6, 0.75, 0.1)
+    # Settled on its own operating point, but 0.15 V from mid-supply.
+    assert settle.settle_time(time, settle.settled(signals, reference, 0.5), 1e-6) is None

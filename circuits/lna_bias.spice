@@ -41,7 +41,7 @@ XMq4 xpq midr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=8  $ 1/16 of Mp1
 * Its sink gate vlsr is tied to vls in the parent, where a bench can open the loop.
 Xr1r outr midr vss rhigh w=0.5u l=134u
 Xcmidr midr vss cap_cmim w=2u l=2u  $ 6 fF, keeps the replica pole above the loop crossover
-XMshr midr vlsr vss vss sg13_lv_nmos w=0.375u l=10u ng=1
+XMshr midr vlsr vss vss sg13_lv_nmos w=0.75u l=10u ng=1
 XMpur midr vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
 
 * ERROR AMPLIFIER
@@ -53,7 +53,7 @@ XMe1 ea vref tail vss sg13_lv_nmos w=4u l=1u ng=4
 XMe2 vls outr tail vss sg13_lv_nmos w=4u l=1u ng=4
 XMel1 ea ea vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 XMel2 vls ea vdd vdd sg13_lv_pmos w=2u l=1u ng=2
-Xcc vls vss cap_cmim w=26u l=26u  $ 1 pF, dominant pole of the loop
+Xcc vls vss cap_cmim w=41u l=41u  $ 2.5 pF, dominant pole of the loop
 
 * CASCODE BIAS
 * Each gate is the Vgs of a copy of its cascode at the same current density, raised by

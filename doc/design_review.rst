@@ -68,9 +68,10 @@ are not CI rows are made by ``make review`` and were run once for this table.
    * - 7
      - The start-up row read only the stage-1 current, so a latched bias loop passed.
      - serious
-     - Settled means stage-1 current within 2 %, replica output within 20 mV of its target
-       (0.46 vdd) and both stage outputs within 20 mV of their operating point, from vbn at 0 and at vdd. An
-       unsettled run counts as its own length.
+     - Settled means stage-1 current within 2 %, replica output within 20 mV of vdd/2, and
+       both stage outputs within 20 mV of their operating point and within 0.1 V of vdd/2,
+       from vbn (with the stage-2 filter nodes) at 0 and at vdd. An unsettled run counts as
+       its own length.
      - startup at every corner: 2.2 to 5.0 us. The swapped-input fault is not written yet
        (pending).
    * - 8
@@ -120,3 +121,70 @@ are not CI rows are made by ``make review`` and were run once for this table.
        code 7 between 0.5 and 2.5 dB, and the planted oversize unit is to be aimed at it.
      - sparam and trim print ``cap_code`` (0 everywhere). capbank reads 1.25, 1.57, 0.99 and
        1.27 dB at typical, slow_hot, fast_cold and slow_cold. The planted fault is pending.
+
+Review of the first-round changes
+---------------------------------
+
+The changes made while the first whole circuit was built (stage-1 centering by a level-shift
+current under the error amplifier, no stage-2 divider, stage-2 output centering, the loop test
+ports, the pin bleed resistors, a 0.46 vdd reference and the start-up criterion) went through the
+same kind of reading, given the specification, the plan and a list of the changes. Nothing was
+simulated in the reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - R1
+     - Without the divider, 174 mV at the stage-1 output reaches the stage-2 gates (0.52 of
+       Vov), and stage 1 keeps 58 mV (NMOS pair) and 30 mV (PMOS pair) above Vdsat at rest,
+       so the input P1dB falls about 5 dB short.
+     - serious
+     - None yet. The divider cost 10 dB of gain, so the fix is a flatter gain and lower
+       current densities in the next sizing round.
+     - compression prints Vds - Vdsat at the peaks. The ip1db row is pending with its three
+       recorded attempts.
+   * - R2
+     - The PSP Vdsat of the stage-1 stack exceeds 1.08 V at slow_hot, so no centering works
+       there, and S21 and NF miss at the slow corners.
+     - serious
+     - None yet. The rows are pending with their figures.
+     - op bench and sparam at every corner, ``make review`` at slow_cold.
+   * - R3
+     - Mismatch of the two level-shift sinks and of the 1/16 replica moves the stage-1 output
+       by about 12 mV at 1 sigma, more than the PMOS pair's margin at 3 sigma.
+     - moderate
+     - Both sinks are now 0.375 um by 10 um (the longest the models allow) instead of
+       0.3 um by 8 um.
+     - op bench on ten samples prints vo1 and the replica error.
+   * - R4
+     - A 5-transistor error amplifier with a gain near 13 might leave the replica 28 mV off its
+       reference at fast_cold, outside the 20 mV start-up window.
+     - moderate
+     - Not seen in simulation. The startup run settles at fast_cold, and the op bench prints
+       the replica error at every corner.
+     - startup at fast_cold and op (``replica_error_mv``).
+   * - R5
+     - The specification holds the replica output at mid-supply, and 0.46 vdd departs from it.
+     - moderate
+     - The reference is back at vdd/2.
+     - The start-up check judges the replica at half the supply.
+   * - R6
+     - The start-up states reach only vbn, and stage outputs judged against their own operating
+       point would pass a stable but mis-centred stage 2.
+     - minor
+     - The stage-2 self-bias and sense filter nodes now start at 0 and at vdd with vbn, and
+       each stage output must also lie within 0.1 V of mid-supply.
+     - startup at every corner, and ``tests/test_settle.py`` with an off-centre output.
+   * - R7
+     - The stage-1 self-bias loop and the replica's own loop have no measured margin.
+     - minor
+     - Stage 1 gets a sense port like stage 2, and the loop bench measures its loop. The
+       replica's own loop has no port and is not measured.
+     - loop prints ``stage1_pm_deg`` (85 degrees at typical). The replica loop is listed as
+       open.

@@ -9,9 +9,8 @@ tracking current cannot remove it.
 Fix in stage 1: Xmsh sinks and Xmpu sources a small current at the node between the output
 and Mp1's gate filter, so that the gate sits below or above the output as needed. The replica
 in lna_bias carries the same network, and the error amplifier drives vls so that the replica
-output sits at its reference. The reference is 0.46 vdd rather than vdd/2, because the PMOS
-pair needs more room than the NMOS pair. Stage 1 then rests within 45 mV of 0.46 vdd over ten
-samples at typical and slow_cold (make review, schematic).
+output sits at vdd/2. For a while the reference was 0.46 vdd, to give the PMOS pair more room,
+but the specification holds the replica at mid-supply, so it is back at vdd/2.
 
 Fix in stage 2: a small inverter senses the output through a 500 kohm and 2 pF lag and pushes
 or pulls up to about 1 uA into the self-bias filter node, which holds the output within 30 mV

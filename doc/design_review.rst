@@ -24,18 +24,17 @@ are not CI rows are made by ``make review`` and were run once for this table.
        -7.6 dB at 7.5 GHz.
      - serious
      - Sized from the exact relation R_dev = G/(G² + B²), no added feedback capacitor.
-     - sparam prints ``re_zin_7g`` beside ``re_zin_hand``. At typical 26.1 ohm simulated
-       against 20.1 ohm from the relation (gm1 26.4 mS, Cgd1 59 fF, gm2 ro2 6.9, C_L 235 fF
-       taken from the stage-1 gain). S11 is met at typical (-8.7 dB) and missed at the slow
-       corners (-6.9 dB), pending.
+     - sparam prints ``re_zin_7g`` beside ``re_zin_hand``. At typical 26.3 ohm simulated
+       against 18.2 ohm from the relation, with C_L (236 fF) taken from the stage-1 gain.
+       S11 is met at typical (-8.8 dB) and missed at the slow corners (-6.8 dB), pending.
    * - 2
      - A stage 2 at 0.3 to 0.5 um would load stage 1 with about 0.5 pF.
      - serious
      - Stage 2 at 0.13 um. Its input is now about 100 fF, above the plan's 60 fF, because the
        capacitive divider at its input cost 10 dB of gain and was removed.
      - sparam prints the stage-2 input from the currents through its coupling capacitors
-       (``cin2_ff``, 103 fF at typical), the stage-1 load ``cl_ff`` (235 fF), the gains
-       ``a1_7g``, ``a2_7g``, ``a3_7g`` (2.56, 1.62 and 0.50) and S21 at 8 GHz. At typical S21 is 14.9 dB at 7 GHz and 11.2 dB at
+       (``cin2_ff``, 103 fF at typical), the stage-1 load ``cl_ff`` (236 fF), the gains
+       ``a1_7g``, ``a2_7g``, ``a3_7g`` (2.54, 1.62 and 0.50) and S21 at 8 GHz. At typical S21 is 14.8 dB at 7 GHz and 11.1 dB at
        8 GHz.
    * - 3
      - A self-biased stage 2 at 0.13 um runs out of supply at slow_cold and loses current at
@@ -48,17 +47,17 @@ are not CI rows are made by ``make review`` and were run once for this table.
      - Stage 1 copied open-loop from its replica drove stage 2 to a rail with mismatch.
      - serious
      - Stage 1 is AC-coupled to stage 2 and Mp1 self-biases from the stage-1 output.
-     - op bench on ten samples (``make review``): at typical vo1 0.53 to 0.58 V and vo2 0.57
-       to 0.59 V, at slow_cold vo1 0.46 to 0.53 V and vo2 0.56 to 0.58 V. Neither stage goes
+     - op bench on ten samples (``make review``): at typical vo1 0.58 to 0.63 V and vo2 0.57
+       to 0.59 V, at slow_cold vo1 0.52 to 0.58 V and vo2 0.56 to 0.58 V. Neither stage goes
        near a rail.
    * - 5
      - A fixed cascode ladder does not track threshold and leaves no output window at ff,
        85 C, 1.32 V.
      - serious
      - Cascode gates from diode copies plus an Ib Rc drop (rppd, for its spread of about 10 %).
-     - op bench (``make review``). At slow_cold the input devices fall 0.06 to 0.16 V below
-       Vdsat while the cascodes keep 0.06 to 0.17 V, and S21 and NF miss there. At ff, 85 C,
-       1.32 V the cascodes fall up to 0.07 V below Vdsat. Pending.
+     - op bench (``make review``). At slow_cold the input devices fall 0.06 to 0.17 V below
+       Vdsat while the cascodes keep 0.05 to 0.19 V, and S21 and NF miss there. At ff, 85 C,
+       1.32 V the cascodes fall up to 0.1 V below Vdsat. Pending.
    * - 6
      - The swings at -22 dBm exceed the device windows, and S21 was budgeted at 7 GHz only.
      - serious
@@ -79,7 +78,7 @@ are not CI rows are made by ``make review`` and were run once for this table.
      - serious
      - Settling at a 1 ns step, 25 cycles of the tone at 2 ps.
      - function at every corner within the whole ``signoff run``, whose spec check took
-       104 s on eight cores.
+       117 s on eight cores.
    * - 9
      - A single feedback resistor in stage 2 turns the match negative near 1 GHz.
      - moderate
@@ -109,9 +108,7 @@ are not CI rows are made by ``make review`` and were run once for this table.
      - serious
      - A level-shift current at the self-bias node of each stage. In stage 1 the error
        amplifier sets it through the replica, in stage 2 an output sense inverter does.
-     - op bench on ten samples: vo1 within 45 mV of its target of 0.46 vdd and vo2 within
-       45 mV of vdd/2 at typical and slow_cold. Stage 1 is centred a little low to give its
-       PMOS pair more room.
+     - op bench on ten samples: vo1 and vo2 within 40 mV of vdd/2 at typical and slow_cold.
    * - 14
      - R_dev falls with C_L below 50 ohm, so the cap trim always ends at code 0, and a unit
        ten times too large escapes.
@@ -159,16 +156,19 @@ simulated in the reading.
      - Mismatch of the two level-shift sinks and of the 1/16 replica moves the stage-1 output
        by about 12 mV at 1 sigma, more than the PMOS pair's margin at 3 sigma.
      - moderate
-     - Both sinks are now 0.375 um by 10 um (the longest the models allow) instead of
+     - Both sinks are now 0.75 um by 10 um (the longest the models allow) instead of
        0.3 um by 8 um.
-     - op bench on ten samples prints vo1 and the replica error.
+     - op bench on ten samples: the replica error is 0.5 to 9.6 mV at typical and -10 to
+       -3 mV at slow_cold, and vo1 stays within 40 mV of vdd/2.
    * - R4
      - A 5-transistor error amplifier with a gain near 13 might leave the replica 28 mV off its
        reference at fast_cold, outside the 20 mV start-up window.
      - moderate
-     - Not seen in simulation. The startup run settles at fast_cold, and the op bench prints
-       the replica error at every corner.
-     - startup at fast_cold and op (``replica_error_mv``).
+     - Seen at a crossing, not at the corners. The replica missed the window at slow_hot
+       first, which stronger sinks fixed (design note on the replica window). At ff, 85 C,
+       1.32 V the replica still sits 24 mV high.
+     - startup settles at the four corners (2.2 to 5.0 us). The op bench prints
+       ``replica_error_mv``, and the crossing is listed as pending.
    * - R5
      - The specification holds the replica output at mid-supply, and 0.46 vdd departs from it.
      - moderate
@@ -186,5 +186,5 @@ simulated in the reading.
      - minor
      - Stage 1 gets a sense port like stage 2, and the loop bench measures its loop. The
        replica's own loop has no port and is not measured.
-     - loop prints ``stage1_pm_deg`` (85 degrees at typical). The replica loop is listed as
-       open.
+     - loop prints ``stage1_pm_deg``, 73 to 120 degrees over the corners. The replica loop is
+       listed as pending.

@@ -35,20 +35,21 @@ which ended SIGNOFF OPEN. The limits are the specification's.
 
 | Row | Limit | typical | slow_hot | fast_cold | slow_cold | Status |
 |---|---|---|---|---|---|---|
-| S21, lowest from 6 to 8 GHz (dB) | at least 11 | 11.2 | 3.2 | 14.4 | 4.9 | missed at slow corners |
-| NF at 7 GHz (dB) | at most 4.5 | 2.89 | 5.59 | 2.32 | 4.37 | missed at slow_hot |
-| S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -8.72 | -6.85 | -8.74 | -6.93 | missed at slow corners |
-| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -27.1 | | | | missed |
+| S21, lowest from 6 to 8 GHz (dB) | at least 11 | 11.1 | 3.1 | 14.4 | 4.8 | missed at slow corners |
+| NF at 7 GHz (dB) | at most 4.5 | 2.91 | 5.64 | 2.33 | 4.40 | missed at slow_hot |
+| S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -8.77 | -6.84 | -8.73 | -6.92 | missed at slow corners |
+| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -28.2 | | | | missed |
 | Stability factor mu, 1 to 20 GHz | above 1 | 1.51 | 1.60 | 1.40 | 1.48 | met |
-| Stage-1 current after trim, 10 samples each (%) | within 4 | -1.7 to 1.5 over typical, slow_hot and fast_cold | | | | met |
-| Power at 1.2 V and 27 C (mW) | at most 22 | 15.2 | 13.9 | 16.5 | 14.1 | met |
-| Tone gain from power-up, 7 GHz (dB) | at least 11 | 14.9 | 6.8 | 18.0 | 8.5 | met at typical only |
-| Bias loop phase margin (deg) | at least 45 | 61 | 76 | 61 | 72 | met |
-| Stage-2 loop phase margin (deg) | at least 45 | 60 | 63 | 59 | 67 | met |
+| Stage-1 current after trim, 10 samples each (%) | within 4 | -1.9 to 1.5 over typical, slow_hot and fast_cold | | | | met |
+| Power at 1.2 V and 27 C (mW) | at most 22 | 15.3 | 13.9 | 16.6 | 14.1 | met |
+| Tone gain from power-up, 7 GHz (dB) | at least 11 | 14.8 | 6.7 | 18.0 | 8.5 | met at typical only |
+| Bias loop phase margin (deg) | at least 45 | 64.5 | 71.9 | 64.0 | 66.9 | met |
+| Stage-2 loop phase margin (deg) | at least 45 | 60.4 | 62.8 | 59.2 | 66.9 | met |
 | Start-up (us) | at most 10 | 3.6 | 5.0 | 2.2 | 2.7 | met |
-| NF stretch at typical (dB) | at most 3 | 2.89 | | | | met (stretch) |
+| NF stretch at typical (dB) | at most 3 | 2.91 | | | | met (stretch) |
+| Cap-bank reach, S21 at code 0 less code 7 (dB), project row | 0.5 to 2.5 | 1.24 | 1.56 | 0.98 | 1.27 | met |
 
-S21 at 7 GHz is 14.9 dB at typical. The corners are the specification's: typical (tt, 1.2 V,
+S21 at 7 GHz is 14.8 dB at typical. The corners are the specification's: typical (tt, 1.2 V,
 27 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, 0 C) and slow_cold (ss, 1.08 V, 0 C),
 and the power and trim rows are taken at 27 C and 1.2 V on each corner's process. The model,
 trim-register and flow rows have no bench yet.

@@ -9,6 +9,9 @@ compression bench on the schematic at typical:
 | 2 | stage-1 PMOS 64 um and Lg 2.4 nH for the match | -28.3 dBm | 14.7 dB |
 | 3 | stage 1 centred at 0.46 vdd, PMOS cascode bias raised | -27.1 dBm | 14.8 dB |
 
+The reference went back to vdd/2, as the specification asks, and the figure is now -28.2 dBm
+(whole signoff run, schematic).
+
 Cause: the gain already falls by 0.6 dB at -30 dBm, and at -22 dBm every stage-2 device is
 driven below its Vdsat at the peaks (the PMOS pair by 0.2 V). S21 falls by about 3.7 dB from
 7 to 8 GHz, so S21 of 11 dB at 8 GHz needs about 14.7 dB at 7 GHz. At -22 dBm that puts about

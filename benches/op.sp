@@ -1,8 +1,8 @@
 closematch_lna operating point after trim, stage currents and device headroom
 
-.lib cornerMOSlv.lib mos_tt_mismatch
-.lib cornerRES.lib res_typ_mismatch
-.lib cornerCAP.lib cap_typ_mismatch
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .include dut.spice
 

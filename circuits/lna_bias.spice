@@ -57,7 +57,9 @@ Xcc vls vss cap_cmim w=41u l=41u  $ 2.5 pF, dominant pole of the loop
 
 * CASCODE BIAS
 * Each gate is the Vgs of a copy of its cascode at the same current density, raised by
-* Ib Rc, so the input device keeps Vds = Ib Rc whatever its threshold.
+* Ib Rc, so the input device's Vds follows Ib Rc rather than a fixed ladder. The copies run
+* as diodes at a higher Vds than the cascodes, so the input Vds comes out below Ib Rc, and
+* more so at the slow corners.
 XMcnb vcn pf vdd vdd sg13_lv_pmos w=2u l=1u ng=2  $ 10 uA
 XMcn vcn vcn sn vss sg13_lv_nmos w=0.17u l=0.13u ng=1  $ 59 uA/um, as Mn2
 Xrcn sn vss vss rppd w=0.5u l=90u  $ 46 kohm, rppd for its 10 % spread

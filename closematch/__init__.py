@@ -1,1 +1,0 @@
-"""Scripts, measurements and model of the closematch_lna macro."""

@@ -1,5 +1,3 @@
-"""ngspice runs on the SG13G2 kit, one thread each, in a folder of their own."""
-
 import os
 import re
 import subprocess

@@ -33,7 +33,8 @@ let vcorner = v(vdd)
 destroy all
 
 * BIAS CODE
-* Four halvings bound the code whose current crosses the target, then both ends are read.
+* Four halvings bound the code whose current crosses the target, then an end that the
+* halvings never reached (code 0 or 15) is read, so both ends are known.
 while step < 6
   if step < 4
     let code = floor((lo + hi) / 2)
@@ -44,22 +45,25 @@ while step < 6
   if step = 5
     let code = hi
   end
-  let b0 = floor(code) - 2 * floor(code / 2)
-  let b1 = floor(code / 2) - 2 * floor(code / 4)
-  let b2 = floor(code / 4) - 2 * floor(code / 8)
-  let b3 = floor(code / 8)
-  alterparam bit0 = $&b0
-  alterparam bit1 = $&b1
-  alterparam bit2 = $&b2
-  alterparam bit3 = $&b3
-  alterparam vcode = 1.2
-  reset
-  alter vdd dc = 1.2
-  alter vdd1 dc = 1.2
-  option temp = 27
-  tran 0.1n 20n
-  meas tran trim_current avg i(vdd1) from=10n to=20n
-  let current[code] = -trim_current
+  if current[code] = 0
+    let b0 = floor(code) - 2 * floor(code / 2)
+    let b1 = floor(code / 2) - 2 * floor(code / 4)
+    let b2 = floor(code / 4) - 2 * floor(code / 8)
+    let b3 = floor(code / 8)
+    alterparam bit0 = $&b0
+    alterparam bit1 = $&b1
+    alterparam bit2 = $&b2
+    alterparam bit3 = $&b3
+    alterparam vcode = 1.2
+    reset
+    alter vdd dc = 1.2
+    alter vdd1 dc = 1.2
+    option temp = 27
+    tran 0.1n 20n
+    meas tran trim_current avg i(vdd1) from=10n to=20n
+    let current[code] = -trim_current
+    destroy all
+  end
   if step < 4
     if current[code] < target
       let lo = code
@@ -68,7 +72,6 @@ while step < 6
     end
   end
   let step = step + 1
-  destroy all
 end
 let bias_code = lo
 if abs(current[hi] - target) < abs(current[lo] - target)

@@ -41,8 +41,8 @@ def settled(signals, reference, share, current_pct=2.0, window=0.02, centre=0.1)
     the reference, replica output within `window` of `share` of the supply, and both stage
     outputs within `window` of their reference and within `centre` of `share` of the supply."""
     current = np.abs(signals["istage1"] - reference["istage1"]) <= abs(reference["istage1"]) * current_pct / 100
-    replica = np.abs(signals["replica"] - signals["supply"] * share) <= window
     target = signals["supply"] * share
+    replica = np.abs(signals["replica"] - target) <= window
     first = (np.abs(signals["stage1_out"] - reference["stage1_out"]) <= window) & (np.abs(signals["stage1_out"] - target) <= centre)
     second = (np.abs(signals["stage2_out"] - reference["stage2_out"]) <= window) & (np.abs(signals["stage2_out"] - target) <= centre)
     return current & replica & first & second

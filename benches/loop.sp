@@ -23,7 +23,7 @@ Xs1 vdd1 0 gate o1 sense1 vbn vcn vcp vls_load lna_stage1
 Xcb vdd 0 o1 c0 c1 c2 lna_capbank
 Xs2 vdd 0 o1 o2 sense vbp2 vcn2 vcp2 lna_stage2
 Xbuf vdd 0 o2 out vbg vbs lna_buffer
-Xbias vdd 0 iref b0 b1 b2 b3 vbn vcn vcp vls vls_load vbp2 vcn2 vcp2 vbg vbs lna_bias
+Xbias vdd 0 iref b0 b1 b2 b3 vbn vcn vcp vls vls_load vbp2 vcn2 vcp2 vbg vbs outr outr lna_bias
 Cw_gate gate 0 10f
 Cw_o1 o1 0 6f
 Cw_o2 o2 0 6f

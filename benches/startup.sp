@@ -40,16 +40,16 @@ alterparam preset = 0
 alterparam tload = 1.1u
 alterparam vbn_start = 0
 reset
-save i(vdd1) v(xdut.xbias.outr) v(vdd) v(xdut.o1) v(xdut.o2)
+save i(vdd1) v(xdut.outr) v(vdd) v(xdut.o1) v(xdut.o2)
 tran 1n 12u 0 1n
 let istage1 = -i(vdd1)
-wrdata startup_low.txt istage1 v(xdut.xbias.outr) v(vdd) v(xdut.o1) v(xdut.o2)
+wrdata startup_low.txt istage1 v(xdut.outr) v(vdd) v(xdut.o1) v(xdut.o2)
 destroy all
 alterparam vbn_start = $&vc
 reset
-save i(vdd1) v(xdut.xbias.outr) v(vdd) v(xdut.o1) v(xdut.o2)
+save i(vdd1) v(xdut.outr) v(vdd) v(xdut.o1) v(xdut.o2)
 tran 1n 12u 0 1n
 let istage1 = -i(vdd1)
-wrdata startup_high.txt istage1 v(xdut.xbias.outr) v(vdd) v(xdut.o1) v(xdut.o2)
+wrdata startup_high.txt istage1 v(xdut.outr) v(vdd) v(xdut.o1) v(xdut.o2)
 .endc
 .end

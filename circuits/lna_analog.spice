@@ -8,7 +8,7 @@ Xs2 vdd vss o1 o2 o2 vbp2 vcn2 vcp2 lna_stage2
 Xbuf vdd vss o2 out vbg vbs lna_buffer
 
 * BIAS
-Xbias vdd vss iref b0 b1 b2 b3 vbn vcn vcp vls vls vbp2 vcn2 vcp2 vbg vbs lna_bias
+Xbias vdd vss iref b0 b1 b2 b3 vbn vcn vcp vls vls vbp2 vcn2 vcp2 vbg vbs outr outr lna_bias
 
 * WIRE LOADS
 * Estimates of the routing between blocks, 0.2 fF/um of Metal3 to Metal5 over substrate.

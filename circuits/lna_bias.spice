@@ -1,4 +1,4 @@
-.subckt lna_bias vdd vss iref b0 b1 b2 b3 vbn vcn vcp vls vlsr vbp2 vcn2 vcp2 vbg vbs
+.subckt lna_bias vdd vss iref b0 b1 b2 b3 vbn vcn vcp vls vlsr vbp2 vcn2 vcp2 vbg vbs outr senser
 
 * REFERENCE
 XMdref iref iref vss vss sg13_lv_nmos w=16u l=2u ng=32  $ 32 units of 0.625 uA
@@ -38,8 +38,9 @@ XMq4 xpq midr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=8  $ 1/16 of Mp1
 
 * REPLICA SELF-BIAS
 * The same shift network as stage 1, device for device, so that vls gives the same shift there.
-* Its sink gate vlsr is tied to vls in the parent, where a bench can open the loop.
-Xr1r outr midr vss rhigh w=0.5u l=134u
+* Its sink gate vlsr is tied to vls, and senser to outr, in the parent, where a bench can open
+* either loop.
+Xr1r senser midr vss rhigh w=0.5u l=134u
 Xcmidr midr vss cap_cmim w=2u l=2u  $ 6 fF, keeps the replica pole above the loop crossover
 XMshr midr vlsr vss vss sg13_lv_nmos w=0.75u l=10u ng=1
 XMpur midr vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1

@@ -9,10 +9,10 @@ let itotal_ma = -(i(vdd) + i(vdd1)) * 1e3
 let vo1 = v(xdut.o1)
 let vo2 = v(xdut.o2)
 let replica_error_mv = (v(xdut.outr) - v(vdd) / 2) * 1e3
-let margin_s1_n1 = @n.xdut.xs1.xmn1.nsg13_lv_nmos[vds] - @n.xdut.xs1.xmn1.nsg13_lv_nmos[vdss]
-let margin_s1_n2 = @n.xdut.xs1.xmn2.nsg13_lv_nmos[vds] - @n.xdut.xs1.xmn2.nsg13_lv_nmos[vdss]
-let margin_s1_p2 = @n.xdut.xs1.xmp2.nsg13_lv_pmos[vds] - @n.xdut.xs1.xmp2.nsg13_lv_pmos[vdss]
-let margin_s1_p1 = @n.xdut.xs1.xmp1.nsg13_lv_pmos[vds] - @n.xdut.xs1.xmp1.nsg13_lv_pmos[vdss]
+let margin_s1_n1 = @n.xdut.xs1.xmn1a.nsg13_lv_nmos[vds] - @n.xdut.xs1.xmn1a.nsg13_lv_nmos[vdss]
+let margin_s1_n2 = @n.xdut.xs1.xmn2a.nsg13_lv_nmos[vds] - @n.xdut.xs1.xmn2a.nsg13_lv_nmos[vdss]
+let margin_s1_p2 = @n.xdut.xs1.xmp2a.nsg13_lv_pmos[vds] - @n.xdut.xs1.xmp2a.nsg13_lv_pmos[vdss]
+let margin_s1_p1 = @n.xdut.xs1.xmp1a.nsg13_lv_pmos[vds] - @n.xdut.xs1.xmp1a.nsg13_lv_pmos[vdss]
 let margin_s2_n1 = @n.xdut.xs2.xmn1.nsg13_lv_nmos[vds] - @n.xdut.xs2.xmn1.nsg13_lv_nmos[vdss]
 let margin_s2_n2 = @n.xdut.xs2.xmn2.nsg13_lv_nmos[vds] - @n.xdut.xs2.xmn2.nsg13_lv_nmos[vdss]
 let margin_s2_p2 = @n.xdut.xs2.xmp2.nsg13_lv_pmos[vds] - @n.xdut.xs2.xmp2.nsg13_lv_pmos[vdss]

@@ -24,15 +24,15 @@ let gm1 = 0
 let cgd1 = 0
 let gm2ro2 = 0
 op
-let gm1 = @n.xdut.xs1.xmn1.nsg13_lv_nmos[gm] + @n.xdut.xs1.xmp1.nsg13_lv_pmos[gm]
-let cgd1 = @n.xdut.xs1.xmn1.nsg13_lv_nmos[cgdol] + @n.xdut.xs1.xmn1.nsg13_lv_nmos[cgd] + @n.xdut.xs1.xmp1.nsg13_lv_pmos[cgdol] + @n.xdut.xs1.xmp1.nsg13_lv_pmos[cgd]
-let gm2ro2 = @n.xdut.xs1.xmn2.nsg13_lv_nmos[gm] / @n.xdut.xs1.xmn2.nsg13_lv_nmos[gds]
+let gm1 = 2 * (@n.xdut.xs1.xmn1a.nsg13_lv_nmos[gm] + @n.xdut.xs1.xmp1a.nsg13_lv_pmos[gm])
+let cgd1 = 2 * (@n.xdut.xs1.xmn1a.nsg13_lv_nmos[cgdol] + @n.xdut.xs1.xmn1a.nsg13_lv_nmos[cgd] + @n.xdut.xs1.xmp1a.nsg13_lv_pmos[cgdol] + @n.xdut.xs1.xmp1a.nsg13_lv_pmos[cgd])
+let gm2ro2 = @n.xdut.xs1.xmn2a.nsg13_lv_nmos[gm] / @n.xdut.xs1.xmn2a.nsg13_lv_nmos[gds]
 ac lin 1 7e9 7e9
 let w = 2 * pi * 7e9
 let zin = 50 * v(rfin) / (1 - v(rfin))
 let a1 = mag(v(xdut.o1) / v(xdut.xs1.gn))
 let cl = gm1 / (w * a1)
-let ygate = (v(xdut.gate) - v(xdut.xs1.gn)) * j(w * 4.9e-12) / v(xdut.xs1.gn)
+let ygate = (v(xdut.gate) - v(xdut.xs1.gn)) * j(w * 2e-12) / v(xdut.xs1.gn)
 let g_hand = gm1 * cgd1 / ((1 + gm2ro2) * cl)
 let b_sim = imag(ygate)
 let rdev_hand = g_hand / (g_hand^2 + b_sim^2)

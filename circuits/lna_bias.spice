@@ -27,13 +27,13 @@ XMpr3 vbn sum vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 XMpr4 vbn sum vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 XMpr5 vbn sum vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 XMpr6 vbn sum vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-XMr2 vbn vcn xr vss sg13_lv_nmos w=2u l=0.13u ng=4  $ 1/16 of Mn2
+XMr2 vbn vcn xr vss sg13_lv_nmos w=3u l=0.13u ng=6  $ 1/16 of Mn2
 XMr1 xr vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=8  $ 1/16 of Mn1
 
 * REPLICA
 XMq1 xq vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=8  $ 1/16 of Mn1
-XMq2 outr vcn xq vss sg13_lv_nmos w=2u l=0.13u ng=4
-XMq3 outr vcp xpq vdd sg13_lv_pmos w=3u l=0.13u ng=6  $ 1/16 of Mp2
+XMq2 outr vcn xq vss sg13_lv_nmos w=3u l=0.13u ng=6  $ 1/16 of Mn2
+XMq3 outr vcp xpq xpq sg13_lv_pmos w=4.5u l=0.13u ng=9  $ 1/16 of Mp2, own well as Mp2
 XMq4 xpq midr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=8  $ 1/16 of Mp1
 
 * REPLICA SELF-BIAS
@@ -57,16 +57,17 @@ XMel2 vls ea vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 Xcc vls vss cap_cmim w=41u l=41u  $ 2.5 pF, dominant pole of the loop
 
 * CASCODE BIAS
-* Each gate is the Vgs of a copy of its cascode at the same current density, raised by
-* Ib Rc, so the input device's Vds follows Ib Rc rather than a fixed ladder. The copies run
-* as diodes at a higher Vds than the cascodes, so the input Vds comes out below Ib Rc, and
-* more so at the slow corners.
-XMcnb vcn pf vdd vdd sg13_lv_pmos w=2u l=1u ng=2  $ 10 uA
-XMcn vcn vcn sn vss sg13_lv_nmos w=0.17u l=0.13u ng=1  $ 59 uA/um, as Mn2
-Xrcn sn vss vss rppd w=0.5u l=90u  $ 46 kohm, rppd for its 10 % spread
-XMcpb vcp iref vss vss sg13_lv_nmos w=8u l=2u ng=16  $ 10 uA
-XMcp vcp vcp sp vdd sg13_lv_pmos w=0.25u l=0.13u ng=1  $ 40 uA/um, as Mp2
-Xrcp vdd sp vss rppd w=0.5u l=87u  $ 44.5 kohm
+* Each gate is the Vgs of a copy of its cascode at the cascode's density, raised by Ib Rc, so
+* the input device's Vds is Ib Rc at every corner and the cascode takes what is left. Rc is
+* set for Vdsat of the input device at slow_hot plus 30 mV.
+XMfix1 pc iref vss vss sg13_lv_nmos w=8u l=2u ng=16  $ 10 uA
+XMpc pc pc vdd vdd sg13_lv_pmos w=8u l=1u ng=8  $ sparse, so its copies keep 0.1 V at 1.08 V
+XMcnb vcn pc vdd vdd sg13_lv_pmos w=16u l=1u ng=16  $ 20 uA
+XMcn vcn vcn sn vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ one finger of Mn2 at its 40 uA/um
+Xrcn sn vss vss rppd w=0.5u l=39u b=0  $ 20 kohm, 0.40 V
+XMcpb vcp iref vss vss sg13_lv_nmos w=10u l=2u ng=20  $ 12.5 uA
+XMcp vcp vcp sp sp sg13_lv_pmos w=0.5u l=0.13u ng=1  $ one finger of Mp2 at its 26 uA/um, own well as Mp2
+Xrcp vdd sp vss rppd w=0.5u l=78u b=0  $ 40 kohm, 0.50 V
 
 * STAGE-2 AND BUFFER BIAS
 XMpg1 vgref pf vdd vdd sg13_lv_pmos w=2u l=1u ng=2
@@ -75,25 +76,19 @@ XMgref vgref vgref vss vss sg13_lv_nmos w=4u l=1u ng=2  $ 20 uA reference
 
 * REFERENCE MIRROR
 XM2u1 vbp2 vgref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit, 20 uA
-XM2u2 ypp_2 vgref vss vss sg13_lv_nmos w=4u l=1u ng=2 $ unit, 20 uA
 
 * STAGE 2 CURRENT
 XM2bp1 xb_2 vbp2 vdd vdd sg13_lv_pmos w=0.67u l=0.13u ng=1 $ one finger of Mp1, 1/70 of the stage current
 XM2bp2 vbp2 vcp2 xb_2 vdd sg13_lv_pmos w=0.67u l=0.13u ng=1 $ holds Mbp1 at the Vds of Mp1
 
-* NMOS CASCODE GATE
-* The copy is fed from vdd by a resistor because vcn2 sits within 0.11 V of vdd
-* at slow_cold, too close for a current source. The offset current enters at yn.
-XR2an vdd vcn2 vss rhigh w=0.5u l=6.7u b=0 $ 20 kohm, 5 to 14 uA into the copy
-XM2cn vcn2 vcn2 yn_2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ near Mn2 density at 8 uA
-XR2cn yn_2 vss vss rppd w=0.5u l=33.6u b=0 $ 16.8 kohm
-XM2ipn1 xc_2 vbp2 vdd vdd sg13_lv_pmos w=0.67u l=0.13u ng=1 $ 20 uA
-XM2ipn2 yn_2 vcp2 xc_2 vdd sg13_lv_pmos w=0.67u l=0.13u ng=1
-
-* PMOS CASCODE GATE
-XR2cp vdd ypp_2 vss rppd w=0.5u l=33.8u b=0 $ 17.3 kohm
-XM2cp vcp2 vcp2 ypp_2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ near Mp2 density at 7 uA
-XR2bc vcp2 vss vss rhigh w=0.5u l=9u b=0 $ 27 kohm, vcp2 is 0.12 V at slow_cold
+* STAGE-2 CASCODE GATES
+* As for stage 1, a copy of each cascode at its density raised by Ib Rc.
+XM2cnb vcn2 pc vdd vdd sg13_lv_pmos w=16u l=1u ng=16  $ 20 uA
+XM2cn vcn2 vcn2 yn_2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ stage-2 Mn2 at 39 uA/um
+XR2cn yn_2 vss vss rppd w=0.5u l=39u b=0  $ 20 kohm, 0.40 V
+XM2cpb vcp2 iref vss vss sg13_lv_nmos w=16u l=2u ng=32  $ 20 uA
+XM2cp vcp2 vcp2 ypp_2 ypp_2 sg13_lv_pmos w=1u l=0.13u ng=1  $ stage-2 Mp2 at 20 uA/um, own well
+XR2cp vdd ypp_2 vss rppd w=0.5u l=50u b=0  $ 25 kohm, 0.50 V
 
 * FOLLOWER GATE
 * A resistor feed again, since vbg is within 0.1 V of vdd at slow_cold. The

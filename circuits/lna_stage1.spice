@@ -2,20 +2,26 @@
 
 * INPUT DC BLOCK
 Xrpin in vss vss rhigh w=0.5u l=62u  $ 200 kohm, holds the pin at DC, F adds 0.0003
-Xcin in gn cap_cmim w=57u l=57u  $ 4.9 pF, 4.6 ohm at 7 GHz in series with Lg
-Xcp gn gp cap_cmim w=32u l=32u  $ 1.5 pF, 20x Cgs of Mp1
+Xcin in gn cap_cmim w=36u l=36u  $ 2 pF, its bottom plate adds 23 fF at the gate rather than 47 fF
+Xcp gn gp cap_cmim w=26u l=26u  $ 1 pF, 0.93 of the input reaches Mp1
 
 * GATE BIAS
 Xrbn gn vbn vss rhigh w=0.5u l=6u  $ 20 kohm, F adds 0.01
 Xrbp gp mid vss rhigh w=0.5u l=6u  $ 20 kohm
 
 * INPUT PAIR
-XMn1 xn gn vss vss sg13_lv_nmos w=64u l=0.13u ng=128  $ 30 uA/um at 1.9 mA, gm/ID 8.5, Cgd 31 fF
-XMp1 xp gp vdd1 vdd1 sg13_lv_pmos w=64u l=0.13u ng=128  $ gm/ID 5.7, Cgd 29 fF, narrow for less Cin and a larger Lg
+XMn1a xn gn vss vss sg13_lv_nmos w=32u l=0.13u ng=64  $ with XMn1b 30 uA/um at 1.9 mA, gm/ID 8.5
+XMn1b xn gn vss vss sg13_lv_nmos w=32u l=0.13u ng=64
+XMp1a xp gp vdd1 vdd1 sg13_lv_pmos w=32u l=0.13u ng=64  $ with XMp1b gm/ID 5.7, narrow for less Cin and a larger Lg
+XMp1b xp gp vdd1 vdd1 sg13_lv_pmos w=32u l=0.13u ng=64
 
 * CASCODES
-XMn2 out vcn xn vss sg13_lv_nmos w=32u l=0.13u ng=64  $ half of Mn1, gm2 ro2 7, less C_L and more Re(Zin)
-XMp2 out vcp xp vdd1 sg13_lv_pmos w=48u l=0.13u ng=96  $ 3/4 of Mp1
+* Wide enough that their Vgs leaves the input devices their Vdsat at 1.08 V. The PMOS
+* cascode sits in a well of its own tied to its source, which removes its body effect.
+XMn2a out vcn xn vss sg13_lv_nmos w=24u l=0.13u ng=48  $ with XMn2b 3/4 of Mn1
+XMn2b out vcn xn vss sg13_lv_nmos w=24u l=0.13u ng=48
+XMp2a out vcp xp xp sg13_lv_pmos w=36u l=0.13u ng=72  $ with XMp2b 9/8 of Mp1
+XMp2b out vcp xp xp sg13_lv_pmos w=36u l=0.13u ng=72
 
 * CASCODE GATE DECOUPLING
 Xcdn vcn vss cap_cmim w=36u l=36u  $ 2 pF, holds the gate against Cgd current from out

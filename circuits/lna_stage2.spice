@@ -5,8 +5,8 @@ XMn1 xn gn vss vss sg13_lv_nmos w=24u l=0.13u ng=24  $ 58 uA/um at 1.4 mA, gm/ID
 XMp1 xp gp vdd vdd sg13_lv_pmos w=46.9u l=0.13u ng=70  $ 70 copies of the vbp2 diode finger, 30 uA/um
 
 * CASCODES
-XMn2 out vcn2 xn vss sg13_lv_nmos w=24u l=0.13u ng=24  $ same density as Mn1
-XMp2 out vcp2 xp vdd sg13_lv_pmos w=46.9u l=0.13u ng=70  $ same density as Mp1
+XMn2 out vcn2 xn vss sg13_lv_nmos w=36u l=0.13u ng=36  $ 1.5 Mn1, leaves Mn1 its Vds at 1.08 V
+XMp2 out vcp2 xp xp sg13_lv_pmos w=70u l=0.13u ng=70  $ 1.5 Mp1 in a well of its own tied to its source
 
 * INPUT COUPLING
 XCn in gn cap_cmim w=20u l=20u  $ 0.6 pF, 0.95 of the input reaches Mn1
@@ -35,7 +35,7 @@ XR2 fb gn vss rhigh w=0.5u l=4u b=0  $ 12 kohm, gate pole above 100 MHz
 * filtered by Rs and Cs so that its gain has faded at the loop crossover.
 XRs sense sg vss rhigh w=0.5u l=170u b=0  $ 500 kohm
 XCs sg vss cap_cmim w=37u l=37u  $ 2 pF, sense pole 160 kHz
-XMsn sn sg vss vss sg13_lv_nmos w=0.5u l=14u ng=1  $ sets the trip point with Msp, 0.1 to 1 uA
+XMsn sn sg vss vss sg13_lv_nmos w=0.36u l=10u ng=1  $ sets the trip point with Msp, 0.1 to 1 uA, kit's longest L
 XMsp sp sg vdd vdd sg13_lv_pmos w=1u l=8u ng=1
 XMdp sn sn vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 XMpush fb sn vdd vdd sg13_lv_pmos w=1u l=1u ng=1

@@ -2,7 +2,7 @@
 
 * BIT 0
 Xcu0 out n0 cap_cmim w=2u l=2u  $ unit 6.3 fF, 3.3 fF of C_L a code step
-XMs0 n0 c0 vss vss sg13_lv_nmos w=2u l=0.13u ng=4  $ 0.3 kohm on, Q 80 at 7 GHz
+XMs0 n0 c0 vss vss sg13_lv_nmos w=2u l=0.13u ng=4  $ 0.3 kohm on, a Q near 12 at 7 GHz
 XMh0 n0 c0 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1  $ holds the off node at vdd, long so that it does not load out
 
 * BIT 1

@@ -23,10 +23,6 @@ XMn2b out vcn xn vss sg13_lv_nmos w=24u l=0.13u ng=48
 XMp2a out vcp xp xp sg13_lv_pmos w=36u l=0.13u ng=72  $ with XMp2b 9/8 of Mp1
 XMp2b out vcp xp xp sg13_lv_pmos w=36u l=0.13u ng=72
 
-* CASCODE GATE DECOUPLING
-Xcdn vcn vss cap_cmim w=36u l=36u  $ 2 pF, holds the gate against Cgd current from out
-Xcdp vcp vdd1 cap_cmim w=36u l=36u  $ 2 pF
-
 * PMOS SELF-BIAS
 * Mp1 takes its DC from out through Xr1, so it absorbs the current difference between
 * Mn1 and its replica. Xmsh and Xmpu shift mid from out by as much as the replica needs

@@ -1,12 +1,12 @@
 .subckt lna_stage2 vdd vss in out sense vbp2 vcn2 vcp2
 
 * INPUT PAIR
-XMn1 xn gn vss vss sg13_lv_nmos w=24u l=0.13u ng=24  $ 58 uA/um at 1.4 mA, gm/ID 6.5, Cgg 34 fF with overlaps
+XMn1 xn gn vss vss sg13_lv_nmos w=32u l=0.13u ng=32  $ 50 uA/um at 1.6 mA, Cgg 45 fF with overlaps
 XMp1 xp gp vdd vdd sg13_lv_pmos w=46.9u l=0.13u ng=70  $ 70 copies of the vbp2 diode finger, 30 uA/um
 
 * CASCODES
-XMn2 out vcn2 xn vss sg13_lv_nmos w=36u l=0.13u ng=36  $ 1.5 Mn1, leaves Mn1 its Vds at 1.08 V
-XMp2 out vcp2 xp xp sg13_lv_pmos w=70u l=0.13u ng=70  $ 1.5 Mp1 in a well of its own tied to its source
+XMn2 out vcn2 xn vss sg13_lv_nmos w=48u l=0.13u ng=48  $ 1.5 Mn1, leaves Mn1 its Vds at 1.08 V
+XMp2 out vcp2 xp xp sg13_lv_pmos w=50u l=0.13u ng=50  $ in a well of its own tied to its source
 
 * INPUT COUPLING
 XCn in gn cap_cmim w=20u l=20u  $ 0.6 pF, 0.95 of the input reaches Mn1

@@ -38,7 +38,7 @@ BASE = {
     "i2": 1.5e-3, "wn21": 24, "wp21": 46, "wn22": 24, "wp22": 46,
     "ibuf": 6e-3, "wf": 120,
     "cin": 5e-12, "cp1": 1.5e-12, "cc2": 0.6e-12, "cbuf": 1e-12,
-    "margin": 0.02, "margin2": 0.02, "pbody": 0, "plates": 1, "rails": 1, "far": 1, "cdec": 0,
+    "margin": 0.02, "margin2": 0.02, "pbody": 0, "plates": 1, "rails": 1, "far": 0, "cdec": 0,
 }
 
 
@@ -286,17 +286,28 @@ def evaluate(task):
     return index, point, best, ""
 
 
+# Three maps were drawn: large devices, small devices, and wide cascodes in wells of their own
+# with the coupling plates on the far side.
 RANGES = {
-    "i1": (1.5e-3, 3.0e-3), "wn1": (30, 70), "wp1_ratio": (0.8, 2.0), "wn2_ratio": (1.0, 2.5),
-    "wp2_ratio": (1.0, 2.5), "pbody": (1, 1), "cin": (1.5e-12, 3e-12), "cp1": (0.4e-12, 1.0e-12),
-    "i2": (1.0e-3, 2.5e-3), "wn21": (15, 50), "wp21_ratio": (1.2, 2.5), "wn22_ratio": (0.8, 2.0),
-    "wp22_ratio": (0.8, 2.0), "cc2": (0.2e-12, 0.6e-12), "ibuf": (4e-3, 10e-3), "wf": (80, 200),
-    "cbuf": (0.4e-12, 1.0e-12), "margin": (0.0, 0.05),
+    "large": {"i1": (1.5e-3, 3.2e-3), "wn1": (30, 90), "wn2_ratio": (0.6, 2.0), "wp2_ratio": (0.8, 2.0),
+              "pbody": (0, 1), "cin": (2e-12, 5e-12), "cp1": (0.5e-12, 1.5e-12), "far": (0, 0)},
+    "small": {"i1": (0.8e-3, 2.2e-3), "wn1": (12, 45), "wn2_ratio": (0.6, 2.0), "wp2_ratio": (0.8, 2.0),
+              "pbody": (0, 1), "cin": (1.5e-12, 3e-12), "cp1": (0.4e-12, 1.2e-12), "far": (0, 0)},
+    "cascode": {"i1": (1.5e-3, 3.0e-3), "wn1": (30, 70), "wn2_ratio": (1.0, 2.5), "wp2_ratio": (1.0, 2.5),
+                "pbody": (1, 1), "cin": (1.5e-12, 3e-12), "cp1": (0.4e-12, 1.0e-12), "far": (1, 1)},
+}
+COMMON = {
+    "wp1_ratio": (0.8, 2.2), "i2": (1.0e-3, 2.5e-3), "wn21": (15, 50), "wp21_ratio": (1.2, 2.5),
+    "wn22_ratio": (0.8, 2.0), "wp22_ratio": (0.8, 2.0), "cc2": (0.2e-12, 0.6e-12), "ibuf": (4e-3, 10e-3),
+    "wf": (80, 200), "cbuf": (0.4e-12, 1.0e-12), "margin": (0.0, 0.05),
 }
 
 
-def random_point(generator):
-    draw = {key: generator.uniform(*span) for key, span in RANGES.items()}
+def random_point(generator, ranges):
+    spans = {**COMMON, **RANGES[ranges]}
+    if ranges == "cascode":
+        spans["wp1_ratio"] = (0.8, 2.0)
+    draw = {key: generator.uniform(*span) for key, span in spans.items()}
     point = dict(BASE)
     point.update({key: draw[key] for key in ("i1", "wn1", "cin", "cp1", "i2", "wn21", "cc2", "ibuf", "wf", "cbuf", "margin")})
     point["pbody"] = int(draw["pbody"] > 0.5)
@@ -307,15 +318,16 @@ def random_point(generator):
     point["wn22"] = point["wn21"] * draw["wn22_ratio"]
     point["wp22"] = point["wp21"] * draw["wp22_ratio"]
     point["margin2"] = point["margin"]
+    point["far"] = int(draw["far"] > 0.5)
     return point
 
 
-def points(plan, count=0, seed=1):
+def points(plan, count=0, seed=1, ranges="cascode"):
     if plan == "base":
         return [dict(BASE)]
     if plan == "random":
         generator = np.random.default_rng(seed)
-        return [random_point(generator) for _ in range(count)]
+        return [random_point(generator, ranges) for _ in range(count)]
     sweeps = {
         "stage1": {"i1": [1.9e-3, 2.3e-3, 2.8e-3], "scale1": [0.8, 1.0, 1.25], "wp1_ratio": [0.7, 0.86, 1.0]},
         "cascode": {"wn2_ratio": [0.5, 0.8, 1.0], "wp2_ratio": [0.7, 1.1], "margin": [0.0, 0.02, 0.05]},
@@ -349,6 +361,7 @@ def main(argv=None):
     parser.add_argument("--plan", default="base", choices=["base", "random", "stage1", "cascode", "stage2", "buffer"])
     parser.add_argument("--count", type=int, default=100)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--ranges", default="cascode", choices=sorted(RANGES))
     parser.add_argument("--set", action="append", default=[], help="NAME=VALUE on the base point")
     parser.add_argument("--out", default="build/explore")
     parser.add_argument("--jobs", type=int, default=2)
@@ -358,9 +371,9 @@ def main(argv=None):
         if name not in BASE:
             parser.error(f"{name} is not a parameter of the chain")
         BASE[name] = float(value)
-    root = Path(arguments.out) / arguments.plan
+    root = Path(arguments.out) / (arguments.plan if arguments.plan != "random" else f"{arguments.ranges}_{arguments.seed}")
     root.mkdir(parents=True, exist_ok=True)
-    tasks = [(index, point, str(root)) for index, point in enumerate(points(arguments.plan, arguments.count, arguments.seed))]
+    tasks = [(index, point, str(root)) for index, point in enumerate(points(arguments.plan, arguments.count, arguments.seed, arguments.ranges))]
     rows = []
     failed = 0
     with ProcessPoolExecutor(arguments.jobs) as pool:

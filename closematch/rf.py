@@ -175,6 +175,14 @@ def mu_min(network, low, high):
     return float(mu(network)[_band(network.f, low, high)].min())
 
 
+def s21_peak(network, low, high):
+    """Highest S21 in dB from low to high, and the frequency where it stands."""
+    inside = _band(network.f, low, high)
+    gain = s21_db(network)[inside]
+    k = int(np.argmax(gain))
+    return float(gain[k]), float(network.f[inside][k])
+
+
 def value_at(network, values, at):
     return _at(network.f, values, at)
 
@@ -204,6 +212,9 @@ def sparam_figures(path):
     }
     if network.f[0] < 1e9:
         figures["mu_min_low"] = mu_min(network, network.f[0], 1e9)
+        peak, where = s21_peak(network, network.f[0], 1e9)
+        figures["s21_peak_low_db"] = peak
+        figures["s21_peak_low_ghz"] = where / 1e9
     for at in (6e9, 7e9, 8e9):
         figures[_ghz_name("s21", at)] = value_at(network, gain, at)
     figures["s11_7g_db"] = value_at(network, match, 7e9)

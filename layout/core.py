@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -111,7 +112,7 @@ def write(cell):
     BUILD.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(BUILD / f"{cell.name}.gds"))
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{cell.name}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
+    print(f"{cell.name}: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
 
 
 def ruler(bits):
@@ -136,6 +137,56 @@ def mos_gate_strap(cell, device, x, y):
     for (gx0, _), (gx1, _) in gates:
         via(cell, "GatPoly", "Metal1", x + (gx0 + gx1) / 2, bar_y + 0.15)
     return bar_y + 0.05, bar_y + 0.25
+
+
+def unique(boxes):
+    """Boxes with distinct left edges; some PCells draw a shape twice."""
+    found = {}
+    for box in boxes:
+        found.setdefault(round(box[0][0], 3), box)
+    return [found[key] for key in sorted(found)]
+
+
+def mos_strap(cell, device, x, y, side, width=0.5):
+    """Join a MOS PCell's gate fingers by a poly bar above or below the active area, under a Metal1 strap.
+
+    Returns the bottom and top of the strap."""
+    activ = extent(device, "Activ")
+    gates = unique(shapes(device, "GatPoly"))
+    bar_y = y + activ[3] + 0.18 if side == "above" else y + activ[1] - 0.48
+    left, right = x + gates[0][0][0], x + gates[-1][1][0]
+    rect(cell, "GatPoly", left, bar_y, right, bar_y + 0.30)
+    for (gx0, _), (gx1, _) in gates:
+        via(cell, "GatPoly", "Metal1", x + (gx0 + gx1) / 2, bar_y + 0.15)
+    strap = (bar_y + 0.05, bar_y + 0.05 + width) if side == "above" else (bar_y + 0.25 - width, bar_y + 0.25)
+    rect(cell, "Metal1", left, strap[0], right, strap[1])
+    return strap
+
+
+def mos_stripes(cell, device, x, y, crossing, crossing_to, rest_to, land=False):
+    """Source and drain stripes of a MOS PCell: those of one parity ("even" or "odd") go through a Via1 and
+    run on Metal2 to crossing_to, over the gate strap; the others run on Metal1 to rest_to.
+
+    With land, each Metal2 run drops back to Metal1 at its end, onto a tap."""
+    parity = 0 if crossing == "even" else 1
+    for index, ((sx0, sy0), (sx1, sy1)) in enumerate(unique(shapes(device, "Metal1"))):
+        sx, sy = x + (sx0 + sx1) / 2, y + (sy0 + sy1) / 2
+        if index % 2 == parity:
+            via(cell, "Metal1", "Metal2", sx, sy)
+            wire(cell, "Metal2", [(sx, sy), (sx, crossing_to)], 0.29)
+            if land:
+                via(cell, "Metal1", "Metal2", sx, crossing_to)
+        else:
+            rect(cell, "Metal1", x + sx0, min(y + sy0, rest_to), x + sx1, max(y + sy1, rest_to))
+
+
+def resistor_ends(device, x, y, rotated=False):
+    """Centres of a resistor PCell's two contacts when placed at (x, y), turned a quarter left if rotated."""
+    ends = []
+    for (cx0, cy0), (cx1, cy1) in shapes(device, "Metal1"):
+        px, py = (cx0 + cx1) / 2, (cy0 + cy1) / 2
+        ends.append((x - py, y + px) if rotated else (x + px, y + py))
+    return sorted(ends)
 
 
 # LNA_CAPBANK
@@ -319,7 +370,239 @@ def lna_capbank():
     return cell
 
 
-BLOCKS = {"lna_capbank": lna_capbank}
+# LNA_STAGE1
+
+def lna_stage1():
+    GAP = 3.0  # between the halves of each pair, holds the gate via stacks
+    WELL_GAP = 2.0  # NW.b1, 1.8 um between wells on different nets
+    CAP_GAP = 1.2  # between Metal5 plates
+
+    cell = gdstk.Cell("lna_stage1")
+
+    n1 = pcell("nmos", w="32u", l="0.13u", ng="64")
+    n2 = pcell("nmos", w="24u", l="0.13u", ng="48")
+    p2 = pcell("pmos", w="36u", l="0.13u", ng="72")
+    p1 = pcell("pmos", w="32u", l="0.13u", ng="64")
+    shift = pcell("nmos", w="0.75u", l="10u", ng="1")
+    pullup = pcell("pmos", w="0.3u", l="10u", ng="1")
+
+    def halves(device):
+        width = extent(device, "Activ")[2]
+        return -GAP / 2 - width, GAP / 2, width
+
+    # STACK
+    # Rows from the bottom: substrate tap, Mn1, xn bar, Mn2, out bus, Mp2, xp well tap, Mp1, vdd1 tap.
+    # The xp tap is also the body tie of Mp2, whose well is apart from that of Mp1.
+    side_x = -56.0  # left end of the rails that also serve the level-shift devices
+    rail_right = 38.5
+    ptap_height = 0.78
+    ptap = pcell("ptap1", w=f"{rail_right - side_x:.2f}u", l=f"{ptap_height}u")
+    place(cell, ptap, side_x, 0)
+    rect(cell, "Metal1", side_x, 0.1, rail_right, ptap_height - 0.1)
+    vss_y = ptap_height / 2
+
+    y_n1 = 2.0
+    xn_bar = (y_n1 + 0.75, y_n1 + 1.15)
+    y_n2 = xn_bar[1] + 0.3
+    strap_n2 = (y_n2 + 0.73, y_n2 + 1.23)
+    out_bus = (strap_n2[1] + 0.4, strap_n2[1] + 1.2)
+    y_p2 = out_bus[1] + 0.4 + 0.73
+    xp_tap = y_p2 + 0.9
+    xp_well_top = xp_tap + 1.24
+    y_p1 = round(xp_well_top + WELL_GAP + 0.31, 2)
+    strap_p1 = (y_p1 + 0.73, y_p1 + 1.23)
+    vdd_tap = strap_p1[1] + 0.3
+    vdd_well_top = vdd_tap + 1.24
+
+    # input pair and cascodes, halves side by side
+    n1_a, n1_b, n1_w = halves(n1)
+    n2_a, n2_b, n2_w = halves(n2)
+    p2_a, p2_b, p2_w = halves(p2)
+    p1_a, p1_b, p1_w = halves(p1)
+    for x in (n1_a, n1_b):
+        place(cell, n1, x, y_n1)
+        mos_stripes(cell, n1, x, y_n1, "even", vss_y, sum(xn_bar) / 2, land=True)
+        strap_n1 = mos_strap(cell, n1, x, y_n1, "below")
+    for x in (n2_a, n2_b):
+        place(cell, n2, x, y_n2)
+        mos_stripes(cell, n2, x, y_n2, "odd", sum(out_bus) / 2, sum(xn_bar) / 2)
+        mos_strap(cell, n2, x, y_n2, "above")
+    for x in (p2_a, p2_b):
+        place(cell, p2, x, y_p2)
+        mos_stripes(cell, p2, x, y_p2, "odd", sum(out_bus) / 2, xp_tap + 0.5)
+        strap_p2 = mos_strap(cell, p2, x, y_p2, "below")
+    for x in (p1_a, p1_b):
+        place(cell, p1, x, y_p1)
+        mos_stripes(cell, p1, x, y_p1, "even", vdd_tap + 0.5, xp_tap + 0.5, land=True)
+        mos_strap(cell, p1, x, y_p1, "above")
+
+    rect(cell, "Metal1", n1_a, xn_bar[0], n1_b + n1_w, xn_bar[1])
+    out_right = rail_right + 2.5
+    rect(cell, "Metal2", p2_a, out_bus[0], out_right + 0.35, out_bus[1])
+
+    # well taps
+    xp_ntap = pcell("ntap1", w=f"{2 * rail_right:.2f}u", l="1u")
+    place(cell, xp_ntap, -rail_right, xp_tap)
+    rect(cell, "Metal1", -rail_right, xp_tap + 0.1, rail_right, xp_tap + 0.9)
+    rect(cell, "NWell", -rail_right - 0.34, y_p2 - 0.31, rail_right + 0.34, xp_well_top)
+    vdd_ntap = pcell("ntap1", w=f"{rail_right - side_x:.2f}u", l="1u")
+    place(cell, vdd_ntap, side_x, vdd_tap)
+    rect(cell, "Metal1", side_x, vdd_tap + 0.1, rail_right, vdd_tap + 0.9)
+    rect(cell, "NWell", side_x - 0.24, y_p1 - 0.35, rail_right + 0.24, vdd_well_top)
+
+    # GATES
+    # Each strap runs through the gap between its halves, where it meets its via stack, so that both
+    # halves see the same gate wiring. The cascode gates are fed from one end only, since any strap
+    # over their Metal1 one would sit over the out lines and add to the load.
+    rect(cell, "Metal1", n1_a + n1_w - 0.4, strap_n1[0], n1_b + 0.4, strap_n1[1])
+    gn_y = sum(strap_n1) / 2
+    via(cell, "Metal1", "TopMetal1", 0, gn_y, columns=2, rows=2)
+    gp_y = sum(strap_p1) / 2
+    rect(cell, "Metal1", p1_a + p1_w - 0.4, strap_p1[0], p1_b + 0.4, strap_p1[1])
+    via(cell, "Metal1", "Metal5", 0, gp_y, columns=2, rows=2)
+
+    vcn_y = sum(strap_n2) / 2
+    vcn_ends = (n2_a - 0.8, n2_b + n2_w + 0.8)
+    vcn_x = vcn_ends[0]
+    rect(cell, "Metal1", vcn_ends[0] - 0.35, strap_n2[0], vcn_ends[1] + 0.35, strap_n2[1])
+    via(cell, "Metal1", "Metal3", vcn_x, vcn_y, columns=2, rows=2)
+
+    vcp_y = sum(strap_p2) / 2
+    vcp_ends = (p2_a - 0.8, p2_b + p2_w + 0.8)
+    vcp_x = vcp_ends[1]
+    rect(cell, "Metal1", vcp_ends[0] - 0.35, strap_p2[0], vcp_ends[1] + 0.35, strap_p2[1])
+    via(cell, "Metal1", "Metal3", vcp_x, vcp_y, columns=2, rows=2)
+
+    # out leaves on TopMetal1 to the right
+    out_y = sum(out_bus) / 2
+    via(cell, "Metal2", "TopMetal1", out_right, out_y, columns=2, rows=2)
+
+    # LEVEL SHIFT AND PULL-UP
+    # Beside Mn1 on the substrate tap, and beside Mp1 in its well, with their drains on a Metal3 mid line.
+    side_activ = extent(shift, "Activ")
+    side_gate = side_x + 0.5 + (side_activ[0] + side_activ[2]) / 2
+    sh_source, sh_drain = unique(shapes(shift, "Metal1"))
+    place(cell, shift, side_x + 0.5, y_n1)
+    rect(cell, "Metal1", side_x + 0.5 + sh_source[0][0], vss_y, side_x + 0.5 + sh_source[1][0], y_n1 + sh_source[1][1])
+    mid_x = side_x + 0.5 + (sh_drain[0][0] + sh_drain[1][0]) / 2
+    via(cell, "Metal1", "Metal3", mid_x, y_n1 + (sh_drain[0][1] + sh_drain[1][1]) / 2, columns=2, rows=2)
+    vls_y = y_n1 + side_activ[3] + 0.45
+    rect(cell, "GatPoly", side_gate - 0.15, y_n1 + side_activ[3], side_gate + 0.15, vls_y + 0.15)
+    via(cell, "GatPoly", "Metal1", side_gate, vls_y)
+    rect(cell, "Metal1", side_gate - 0.2, vls_y - 0.2, side_gate + 0.2, vls_y + 0.2)
+    wire(cell, "Metal1", [(side_gate, vls_y), (side_x - 1.0, vls_y)], 0.3)
+
+    pu_activ = extent(pullup, "Activ")
+    pu_source, pu_drain = unique(shapes(pullup, "Metal1"))
+    place(cell, pullup, side_x + 0.5, y_p1)
+    rect(cell, "Metal1", side_x + 0.5 + pu_source[0][0], y_p1, side_x + 0.5 + pu_source[1][0], vdd_tap + 0.5)
+    via(cell, "Metal1", "Metal3", mid_x, y_p1 + (pu_drain[0][1] + pu_drain[1][1]) / 2, columns=2, rows=2)
+    pu_gate_y = y_p1 - 0.45
+    rect(cell, "GatPoly", side_gate - 0.15, pu_gate_y - 0.15, side_gate + 0.15, y_p1 + pu_activ[1])
+    via(cell, "GatPoly", "Metal1", side_gate, pu_gate_y)
+    rect(cell, "Metal1", side_gate - 0.2, pu_gate_y - 0.2, side_gate + 0.2, pu_gate_y + 0.2)
+    via(cell, "Metal1", "Metal5", side_gate, pu_gate_y, columns=2, rows=2)
+    mid_y = vdd_tap + 0.4
+    wire(cell, "Metal3", [(mid_x, y_n1 + 0.375), (mid_x, mid_y)], 0.4)
+    via(cell, "Metal3", "TopMetal1", mid_x, mid_y, columns=2, rows=2)
+
+    # CAPACITORS
+    # cap_cmim: MIM at the PCell origin, Metal5 bottom plate 0.6 um beyond it, TopMetal1 top plate inside.
+    def capacitor(side, x_centre, y_edge, above):
+        device = pcell("cmim", w=f"{side}u", l=f"{side}u")
+        y0 = y_edge + 0.6 if above else y_edge - 0.6 - side
+        place(cell, device, x_centre - side / 2, y0)
+        return x_centre - side / 2 - 0.6, y0 - 0.6, x_centre + side / 2 + 0.6, y0 + side + 0.6
+
+    big, small = 36, 26
+    low = -3.0  # top of the Metal5 plates below the stack
+    high = vdd_well_top + 0.9  # bottom of the Metal5 plates above it
+    cin = capacitor(big, 0, low, above=False)  # in on top, gn on the plate
+    cp = capacitor(small, 0, high, above=True)  # gn on top, gp on the plate
+    cmid = capacitor(big, -(small / 2 + 0.6 + CAP_GAP + big / 2 + 0.6), high, above=True)  # mid, vss
+
+    # gn: Metal5 down to the Xcin plate, TopMetal1 up over the stack to the Xcp top plate
+    rect(cell, "Metal5", -1.0, low - 0.5, 1.0, gn_y + 0.31)
+    rect(cell, "TopMetal1", -1.0, gn_y - 0.82, 1.0, cp[1] + 2.0)
+
+    # gp: Metal5 up to the Xcp plate
+    rect(cell, "Metal5", -1.0, gp_y - 0.31, 1.0, high + 0.5)
+
+    # mid: TopMetal1 to the Xcmid top plate
+    rect(cell, "TopMetal1", mid_x - 0.82, mid_y - 0.82, mid_x + 0.82, cmid[1] + 2.0)
+
+    # vss up the left to the Xcmid plate
+    via(cell, "Metal1", "Metal5", side_gate, vss_y, columns=2, rows=2)
+
+    # RESISTORS
+    def resistor(length, x, y, rotated=False):
+        device = pcell("rhigh", w="0.5u", l=f"{length}u", b="0")
+        place(cell, device, x, y, rotation=math.pi / 2 if rotated else 0)
+        return resistor_ends(device, x, y, rotated)
+
+    # Xrbn beside the Xcin plate, gn at its top
+    rbn_x = cin[2] + 2.0
+    rbn_bottom, rbn_top = resistor(6, rbn_x, low - 8.5)
+    wire(cell, "Metal1", [rbn_top, (rbn_top[0], low - 1.0)], 0.3)
+    via(cell, "Metal1", "Metal5", rbn_top[0], low - 1.0, columns=2, rows=2)
+    rect(cell, "Metal5", cin[2] - 1.0, low - 1.31, rbn_top[0] + 0.35, low)
+    vbn_end = (rbn_bottom[0], rbn_bottom[1] - 1.5)
+    wire(cell, "Metal1", [rbn_bottom, vbn_end], 0.3)
+
+    # Xrbp above the Xcp plate, gp at its foot and mid at its head
+    rbp_x = -4.0
+    rbp_bottom, rbp_top = resistor(6, rbp_x, cp[3] + 1.5)
+    wire(cell, "Metal1", [rbp_bottom, (rbp_bottom[0], cp[3] + 0.6)], 0.3)
+    via(cell, "Metal1", "Metal5", rbp_bottom[0], cp[3] + 0.6, columns=2, rows=2)
+    rect(cell, "Metal5", rbp_bottom[0] - 0.4, cp[3] - 0.3, rbp_bottom[0] + 0.4, cp[3] + 0.9)
+    rbp_mid = (rbp_top[0], rbp_top[1] + 1.5)
+    wire(cell, "Metal1", [rbp_top, rbp_mid], 0.3)
+    via(cell, "Metal1", "TopMetal1", rbp_mid[0], rbp_mid[1], columns=2, rows=2)
+    rect(cell, "TopMetal1", cmid[2] - 4.0, rbp_mid[1] - 0.82, rbp_mid[0] + 0.82, rbp_mid[1] + 0.82)
+
+    # Xrpin under Xcin, in on the right and vss on the left, where the vss spine starts
+    rpin_length = 62
+    rpin_y = cin[1] - 3.0
+    rpin_right = cin[0] + 30.0
+    rpin_left_end, rpin_right_end = resistor(rpin_length, rpin_right, rpin_y, rotated=True)
+    in_via = (rpin_right_end[0] + 1.5, rpin_right_end[1])
+    wire(cell, "Metal1", [rpin_right_end, in_via], 0.3)
+    via(cell, "Metal1", "TopMetal1", *in_via, columns=2, rows=2)
+    rect(cell, "TopMetal1", in_via[0] - 0.82, in_via[1] - 0.82, in_via[0] + 0.82, cin[1] + 3.0)
+    vss_via = (rpin_left_end[0] - 1.5, rpin_left_end[1])
+    wire(cell, "Metal1", [rpin_left_end, vss_via], 0.3)
+    via(cell, "Metal1", "Metal5", *vss_via, columns=2, rows=2)
+    rect(cell, "Metal5", vss_via[0] - 0.35, vss_via[1] - 0.31, side_gate, vss_via[1] + 0.31)
+    rect(cell, "Metal5", side_gate - 1.0, vss_via[1] - 0.31, side_gate + 1.0, high + 0.5)
+
+    # Xr1 along the top, mid on the left and sense on the right
+    r1_length = 134
+    r1_y = cmid[3] + 3.0
+    r1_left_end, r1_right_end = resistor(r1_length, r1_length / 2, r1_y, rotated=True)
+    r1_mid = (r1_left_end[0] - 1.5, r1_left_end[1])
+    wire(cell, "Metal1", [r1_left_end, r1_mid], 0.3)
+    via(cell, "Metal1", "TopMetal1", *r1_mid, columns=2, rows=2)
+    wire(cell, "TopMetal1", [r1_mid, (r1_mid[0], cmid[3] - 6.0), (cmid[0] + 4.0, cmid[3] - 6.0)], 1.64)
+    sense_end = (r1_right_end[0] + 1.5, r1_right_end[1])
+    wire(cell, "Metal1", [r1_right_end, sense_end], 0.3)
+
+    # PORTS
+    out_edge = rail_right + 12.0
+    rect(cell, "TopMetal1", out_right - 0.82, out_y - 0.82, out_edge, out_y + 0.82)
+    label(cell, "TopMetal1", "out", out_edge - 1.0, out_y)
+    label(cell, "TopMetal1", "in", 0, (cin[1] + cin[3]) / 2)
+    label(cell, "Metal1", "vss", side_x + 0.5, vss_y)
+    label(cell, "Metal1", "vdd1", side_x + 0.5, vdd_tap + 0.5)
+    label(cell, "Metal1", "vls", side_x - 0.8, vls_y)
+    label(cell, "Metal1", "vbn", *vbn_end)
+    label(cell, "Metal1", "sense", *sense_end)
+    label(cell, "Metal3", "vcn", vcn_x, vcn_y)
+    label(cell, "Metal3", "vcp", vcp_x, vcp_y)
+
+    return cell
+
+
+BLOCKS = {"lna_capbank": lna_capbank, "lna_stage1": lna_stage1}
 
 
 def main():

@@ -95,7 +95,9 @@ def test_pad_sparameters(tmp_path):
 
     found = figures(command("sparam", folder / "sparam.s2p"))
     assert set(found) == {"s21_min_db", "s11_max_db", "mu_min", "mu_min_low",
-                          "s21_6g_db", "s21_7g_db", "s21_8g_db", "s11_7g_db"}
+                          "s21_6g_db", "s21_7g_db", "s21_8g_db", "s11_7g_db",
+                          "s21_peak_low_db", "s21_peak_low_ghz"}
+    assert found["s21_peak_low_db"] == pytest.approx(-3.0103, abs=0.01)
     for name in ("s21_min_db", "s21_6g_db", "s21_7g_db", "s21_8g_db"):
         assert found[name] == pytest.approx(-3.0103, abs=0.01)
     assert found["mu_min"] == pytest.approx(2, abs=0.01)
@@ -149,6 +151,12 @@ def test_worst_point(tmp_path, shape, worst_s21, worst_s11, worst_mu):
     assert found["mu_min"] == pytest.approx(stability, rel=1e-4)
     assert found["mu_min_low"] == pytest.approx(shape(np.array([0.5e9, 1e9]))[2].min(), rel=1e-4)
     assert found["s21_7g_db"] == pytest.approx(shape(7e9)[0], abs=1e-4)
+
+    # below the band the rising shape peaks at 1 GHz and the falling one at 0.5 GHz
+    low = np.array([0.5e9, 1e9])
+    peak = int(np.argmax(shape(low)[0]))
+    assert found["s21_peak_low_db"] == pytest.approx(shape(low)[0][peak], abs=1e-4)
+    assert found["s21_peak_low_ghz"] == pytest.approx(low[peak] / 1e9, abs=1e-6)
 
 
 def test_band_refused():

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/closematch_lna.toml
 CORNER ?= typical
 
-.PHONY: all tables typ plots trim review core model datasheet test signoff check clean
+.PHONY: all tables typ plots explore trim compression-long review core pictures model datasheet test signoff check clean
 
 all: tables typ
 
@@ -19,8 +19,29 @@ plots: typ
 	$(PYTHON) -m closematch.plots build/signoff/closematch_lna.sim.sparam/spec/sparam/typical/sparam.s2p \
 	  build/signoff/closematch_lna.sim.noise/spec/noise/typical/noise.txt --out doc/typical.png
 
+# The trim runs at 27 C and 1.2 V, so CORNER may also name the process alone.
+TRIM_CORNER = $(patsubst tt,typical,$(patsubst ss,slow_hot,$(patsubst ff,fast_cold,$(CORNER))))
+
+# Sizing map of the whole chain with ideal bias: the plan's point without and with the
+# bottom plates and with the bias held within the rails, then three random maps.
+explore:
+	$(PYTHON) -m closematch.explore --set plates=0 --set rails=0 --out build/explore/ideal
+	$(PYTHON) -m closematch.explore --set plates=0 --out build/explore/rails
+	$(PYTHON) -m closematch.explore --set rails=0 --out build/explore/plates
+	$(PYTHON) -m closematch.explore --out build/explore/both
+	$(PYTHON) -m closematch.explore --plan random --ranges large --seed 1 --count 120 --jobs 3
+	$(PYTHON) -m closematch.explore --plan random --ranges small --seed 2 --count 80 --jobs 3
+	$(PYTHON) -m closematch.explore --plan random --ranges cascode --seed 3 --count 100 --jobs 3
+	$(PYTHON) -m closematch.explore --summary build/explore/large_1 build/explore/small_2 build/explore/cascode_3
+
 trim:
-	signoff sim $(CONFIG) trim --corner $(CORNER) --samples 0
+	signoff sim $(CONFIG) trim --corner $(TRIM_CORNER) --samples 0
+
+# The compression measurement with each tone power held for 3 us, so that the self-bias loops
+# settle fully. No CI row: about an hour of CPU.
+compression-long:
+	signoff sim $(CONFIG) compression --corner typical --out build/compression_long \
+	  --at tone_levels=4 --at tone_hold=3u --at tone_p2=-26 --at tone_p3=-24 --at tone_p4=-22
 
 # Design-review runs that are no CI row: ten samples at typical and slow_cold, the
 # ff, 85 C, 1.32 V crossing on two samples, and start-up behind a 100 pF port block.
@@ -30,9 +51,14 @@ review:
 	signoff sim $(CONFIG) op --corner fast_cold --at temp=85 --samples 2 --out build/review/op_ff_hot
 	signoff sim $(CONFIG) startup --corner slow_hot --at cblock=100p --out build/review/startup_100p
 
+# PCells are drawn by $(PYTHON_EXE), a Python with KLayout's module.
 core:
-	@echo "make core: the drawn core is not built yet (listed in signoff/pending)" >&2
-	@exit 1
+	$(PYTHON) layout/core.py
+
+pictures: core
+	$(PYTHON_EXE) layout/picture.py build/gds/lna_capbank.gds doc/lna_capbank.png
+	$(PYTHON_EXE) layout/picture.py build/gds/lna_stage1.gds doc/lna_stage1.png
+	$(PYTHON_EXE) layout/picture.py build/gds/lna_bias.gds doc/lna_bias.png
 
 model:
 	@echo "make model: the two-port model is not built yet (listed in signoff/pending)" >&2

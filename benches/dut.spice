@@ -5,6 +5,7 @@
 .include ../circuits/lna_stage2.spice
 .include ../circuits/lna_buffer.spice
 .include ../circuits/lna_bias.spice
+.include ../circuits/lna_decap.spice
 .include ../circuits/lna_gate_inductor.spice
 .include ../circuits/lna_analog.spice
 

@@ -262,6 +262,47 @@ def simulate(point, corner, folder):
     return result, sweep
 
 
+def margins(folder, lg):
+    """Worst margins of the three RF rows at one corner and one Lg, in dB."""
+    data = np.loadtxt(Path(folder) / f"ac_{lg}e-9", ndmin=2)
+    frequency = data[:, 0]
+    vin = data[:, 1] + 1j * data[:, 2]
+    vout = data[:, 4] + 1j * data[:, 5]
+    band = (frequency >= 6.5e9 - 1) & (frequency <= 7.5e9 + 1)
+    s21 = float(20 * np.log10(np.abs(2 * vout)).min())
+    s11 = float(20 * np.log10(np.abs(2 * vin - 1))[band].max())
+    density = np.loadtxt(Path(folder) / f"noise_{lg}e-9", ndmin=2)[1, 1]
+    nf = 10 * math.log10(1 + density ** 2 / (4 * BOLTZMANN * T0 * 50))
+    return min(s21 - 11, -8 - s11, 4.5 - nf), (s21, s11, nf)
+
+
+def summarize(folders):
+    """Every point and Lg of the maps: how many meet the typical rows, and the best at slow_hot."""
+    combinations, feasible, best = 0, [], None
+    for root in folders:
+        for point in sorted(Path(root).glob("point_*")):
+            for lg in LG_STEPS:
+                try:
+                    typical, t = margins(point / "typical", lg)
+                    slow, s = margins(point / "slow_hot", lg)
+                except (OSError, ValueError, IndexError):
+                    continue
+                combinations += 1
+                record = (slow, typical, str(point), lg, t, s)
+                if typical >= 0:
+                    feasible.append(record)
+                if best is None or min(slow, typical) > min(best[0], best[1]):
+                    best = record
+    print(f"points_times_lg = {combinations}")
+    print(f"typical_feasible = {len(feasible)}")
+    for label, record in [("best_both", best)] + [("typical_feasible", r) for r in sorted(feasible, reverse=True)[:5]]:
+        if record is None:
+            continue
+        slow, typical, point, lg, t, s = record
+        print(f"{label}: {point} lg {lg} nH, typical S21 {t[0]:.1f} S11 {t[1]:.1f} NF {t[2]:.2f}, "
+              f"slow_hot S21 {s[0]:.1f} S11 {s[1]:.1f} NF {s[2]:.2f}, margins {typical:.2f} and {slow:.2f} dB")
+
+
 def evaluate(task):
     index, point, root = task
     folder = Path(root) / f"point_{index:03d}"
@@ -365,7 +406,11 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], help="NAME=VALUE on the base point")
     parser.add_argument("--out", default="build/explore")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--summary", nargs="*", help="summarize map folders instead of simulating")
     arguments = parser.parse_args(argv)
+    if arguments.summary:
+        summarize(arguments.summary)
+        return 0
     for item in arguments.set:
         name, value = item.split("=")
         if name not in BASE:

@@ -71,7 +71,7 @@ datasheet:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: core
 	@echo "Pending (signoff/pending):"; cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -602,7 +602,443 @@ def lna_stage1():
     return cell
 
 
-BLOCKS = {"lna_capbank": lna_capbank, "lna_stage1": lna_stage1}
+# LNA_BIAS
+
+TRACK_PITCH = 0.42  # Metal3 tracks in a channel, M3.a plus M3.b
+BUS_PITCH = 0.6  # Metal4 buses
+STUB_WIDTH = 0.2
+
+
+class Router:
+    """Metal2 stubs from the devices up into a channel of Metal3 tracks above each row, one track a net,
+    and Metal4 buses that join a net's tracks and rails across the channels."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.stubs = []
+        self.tracks = {}  # net: [(y, x_min, x_max)]
+        self.rails = {}  # net: [(y, x0, x1)] Metal1 rails
+        self.reach = {}  # net: [y] where the caller lands on the bus
+        self.bus_x = {}
+
+    def stub(self, net, x, y):
+        self.stubs.append((net, x, y))
+
+    def channel(self, bottom):
+        """Tracks for the stubs drawn since the last channel; returns the channel's top."""
+        stubs = sorted(self.stubs, key=lambda stub: stub[1])
+        for index, (net_a, xa, _) in enumerate(stubs):
+            for net_b, xb, _ in stubs[index + 1:]:
+                if xb - xa >= 0.5:  # M2.b between via pads
+                    break
+                if net_b != net_a:
+                    sys.exit(f"core.py: lna_bias stubs of {net_a} and {net_b} at x {xa:.3f} and {xb:.3f} collide")
+        nets = []
+        for net, _, _ in stubs:
+            if net not in nets:
+                nets.append(net)
+        level = {net: bottom + 0.25 + index * TRACK_PITCH for index, net in enumerate(nets)}
+        for net, x, y in stubs:
+            rect(self.cell, "Metal2", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, level[net])
+            via(self.cell, "Metal2", "Metal3", x, level[net])
+        for net in nets:
+            xs = [x for name, x, _ in stubs if name == net]
+            self.tracks.setdefault(net, []).append([level[net], min(xs), max(xs)])
+        self.stubs = []
+        return bottom + 0.5 + len(nets) * TRACK_PITCH
+
+    def rail(self, net, y, x0, x1):
+        self.rails.setdefault(net, []).append((y, x0, x1))
+
+    def finish(self, left, right, ports):
+        cell = self.cell
+        used = [x for x in self.bus_x.values()]
+        for net in sorted(self.tracks, key=lambda name: -len(self.tracks[name])):
+            if net in self.bus_x or len(self.tracks[net]) + len(self.rails.get(net, [])) + len(self.reach.get(net, [])) < 2:
+                continue
+            xs = [x for _, x0, x1 in self.tracks[net] for x in (x0, x1)]
+            centre = (min(xs) + max(xs)) / 2
+            slots = [left + 1.5 + index * BUS_PITCH for index in range(int((right - left - 3.0) / BUS_PITCH))]
+            free = [x for x in slots if all(abs(x - other) > BUS_PITCH * 1.5 for other in used)]
+            self.bus_x[net] = min(free, key=lambda x: abs(x - centre))
+            used.append(self.bus_x[net])
+
+        # tracks, extended to their buses
+        for net, tracks in self.tracks.items():
+            bus = self.bus_x.get(net)
+            for y, x0, x1 in tracks:
+                if bus is not None:
+                    x0, x1 = min(x0, bus), max(x1, bus)
+                    via(cell, "Metal3", "Metal4", bus, y)
+                if x1 - x0 < 1.0:
+                    x1 = x0 + 1.0
+                rect(cell, "Metal3", x0 - 0.145, y - 0.1, x1 + 0.145, y + 0.1)
+
+        # buses
+        for net, x in self.bus_x.items():
+            ys = [y for y, _, _ in self.tracks.get(net, [])] + self.reach.get(net, [])
+            width = 0.3
+            for y, x0, x1 in self.rails.get(net, []):
+                if not x0 + 0.5 < x < x1 - 0.5:
+                    sys.exit(f"core.py: lna_bias {net} bus at x {x:.2f} misses its rail {x0:.2f} to {x1:.2f}")
+                via(cell, "Metal1", "Metal4", x, y, columns=2, rows=2)
+                ys.append(y)
+                width = 0.6
+            rect(cell, "Metal4", x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
+
+        # port labels
+        for net in ports:
+            if net in self.rails:
+                y, x0, _ = self.rails[net][0]
+                label(cell, "Metal1", net, x0 + 0.5, y)
+            elif net in self.bus_x:
+                ys = [y for y, _, _ in self.tracks[net]]
+                label(cell, "Metal4", net, self.bus_x[net], (min(ys) + max(ys)) / 2)
+            elif net in self.tracks:
+                y, x0, _ = self.tracks[net][0]
+                label(cell, "Metal3", net, x0, y)
+            else:
+                sys.exit(f"core.py: lna_bias port {net} has no metal")
+
+
+def mos(device, w, l, drain, gate, source, ng, well=None):
+    """A plain MOS: stripes alternate source and drain from the left."""
+    stripes = [source if index % 2 == 0 else drain for index in range(ng + 1)]
+    return dict(device=device, w=w, l=l, stripes=stripes, gates=[gate] * ng, well=well)
+
+
+def shared(device, finger_w, l, units, gate, rail, dummies=0):
+    """Devices sharing one diffusion, two fingers on each drain stripe: units is a list of drain nets,
+    one a pair of fingers, between rail stripes. Dummies at both ends are tied to the rail."""
+    stripes = [rail] * (dummies + 1)
+    gates = [rail] * dummies
+    for drain in units:
+        stripes += [drain, rail]
+        gates += [gate, gate]
+    stripes += [rail] * dummies
+    gates += [rail] * dummies
+    return dict(device=device, w=finger_w * len(gates), l=l, stripes=stripes, gates=gates, well=None)
+
+
+def draw_row(cell, router, kind, items, tap_y, left):
+    """One row of MOS PCells over its tap, rail stripes down to the tap on Metal1, the rest up into
+    the channel above. Returns the top of the gate straps."""
+    TAP_GAP = 1.0  # tap to device
+    DEVICE_GAP = 1.2
+    WELL_GAP = 3.2  # wells 2.1 um apart (NW.b1, 1.8 um between wells on different nets)
+    tap_height = 0.78 if kind == "n" else 1.0
+    y = tap_y + tap_height + TAP_GAP
+    rail = "vss" if kind == "n" else "vdd"
+
+    # placement and well groups
+    groups = []
+    x = left
+    for item in items:
+        well = item.get("well") or rail
+        if groups and groups[-1][0] != well:
+            x += WELL_GAP - DEVICE_GAP
+        if not groups or groups[-1][0] != well:
+            groups.append([well, x, x])
+        params = dict(w=f"{item['w']:g}u", l=f"{item['l']:g}u", ng=str(len(item["gates"])))
+        item["cell"] = pcell(item["device"], **params)
+        item["x"] = x
+        x += extent(item["cell"], "Activ")[2]
+        groups[-1][2] = x
+        x += DEVICE_GAP
+    right = x - DEVICE_GAP
+
+    # taps
+    if kind == "n":
+        groups = [["vss", left, right]]
+    for well, x0, x1 in groups:
+        x0, x1 = x0 - 0.3, x1 + 0.3
+        tap = pcell("ptap1" if kind == "n" else "ntap1", w=f"{x1 - x0:.2f}u", l=f"{tap_height}u")
+        place(cell, tap, x0, tap_y)
+        rect(cell, "Metal1", x0, tap_y + 0.1, x1, tap_y + tap_height - 0.1)
+        if well in ("vss", "vdd"):
+            router.rail(well, tap_y + tap_height / 2, x0, x1)
+        if kind == "p":
+            top = y + max(extent(item["cell"], "Activ")[3] for item in items if item["x"] >= x0 and item["x"] <= x1)
+            rect(cell, "NWell", x0 - 0.24, tap_y - 0.24, x1 + 0.24, top + 0.31)
+
+    strap_top = y
+    for item in items:
+        strap_top = max(strap_top, draw_device(cell, router, item, item["x"], y, item.get("well") or rail,
+                                               tap_y + tap_height))
+    return strap_top, right
+
+
+def draw_device(cell, router, item, x, y, rail, rail_top):
+    device = item["cell"]
+    activ = extent(device, "Activ")
+    bottom, top = y + activ[1], y + activ[3]
+    stripes = unique(shapes(device, "Metal1"))
+    gates = unique(shapes(device, "GatPoly"))
+    nets, gate_nets = item["stripes"], item["gates"]
+    if len(stripes) != len(nets) or len(gates) != len(gate_nets):
+        sys.exit(f"core.py: lna_bias {item} does not fit its PCell")
+    place(cell, device, x, y)
+    routed_rail = rail not in ("vss", "vdd")
+
+    # stripes
+    centres = []
+    for net, ((sx0, sy0), (sx1, sy1)) in zip(nets, stripes):
+        sx, sy = x + (sx0 + sx1) / 2, y + (sy0 + sy1) / 2
+        centres.append(sx)
+        if net == rail:
+            rect(cell, "Metal1", x + sx0, rail_top - 0.3, x + sx1, y + sy1)
+        if net != rail or routed_rail:
+            via(cell, "Metal1", "Metal2", sx, sy)
+            if sy1 - sy0 < 0.45:  # M1.d on a narrow finger's stripe
+                rect(cell, "Metal1", sx - 0.145, sy - 0.18, sx + 0.145, sy + 0.18)
+            router.stub(net, sx, sy)
+
+    # dummies, gate tied to both stripes below the device
+    ties = [index for index, net in enumerate(gate_nets) if net == nets[index] == nets[index + 1]]
+    for index in ties:
+        (gx0, _), (gx1, _) = gates[index]
+        rect(cell, "GatPoly", x + gx0, bottom - 0.6, x + gx1, bottom)
+        via(cell, "GatPoly", "Metal1", x + (gx0 + gx1) / 2, bottom - 0.45)
+        rect(cell, "Metal1", x + stripes[index][0][0], bottom - 0.6, x + stripes[index + 1][1][0], bottom + 0.05)
+
+    # gate straps: the main net above, a second net (item["below"]) below
+    live = [index for index in range(len(gates)) if index not in ties]
+    below = item.get("below")
+    strap_top = top
+    for side, net in (("above", None), ("below", below)):
+        fingers = [index for index in live if (gate_nets[index] == below) == (side == "below")]
+        if not fingers or (side == "below" and below is None):
+            continue
+        net = gate_nets[fingers[0]]
+        if any(gate_nets[index] != net for index in fingers):
+            sys.exit(f"core.py: lna_bias {item['stripes']} has more than two gate nets")
+        bar = top + 0.18 if side == "above" else bottom - 0.48
+        runs = []
+        for index in fingers:
+            if runs and runs[-1][-1] == index - 1:
+                runs[-1].append(index)
+            else:
+                runs.append([index])
+        for run in runs:
+            rect(cell, "GatPoly", x + gates[run[0]][0][0], bar, x + gates[run[-1]][1][0], bar + 0.30)
+        for index in fingers:
+            (gx0, _), (gx1, _) = gates[index]
+            via(cell, "GatPoly", "Metal1", x + (gx0 + gx1) / 2, bar + 0.15)
+        strap = (bar + 0.05, bar + 0.55) if side == "above" else (bar - 0.25, bar + 0.25)
+        strap_y = sum(strap) / 2
+        strap_left, strap_right = x + gates[fingers[0]][0][0], x + gates[fingers[-1]][1][0]
+        if side == "above":
+            strap_top = strap[1]
+            crossings = [sx for sx, stripe_net in zip(centres, nets) if stripe_net == net]
+            if crossings:
+                for sx in crossings:
+                    via(cell, "Metal1", "Metal2", sx, strap_y)
+                strap_left = min(strap_left, min(crossings) - 0.145)
+                strap_right = max(strap_right, max(crossings) + 0.145)
+            else:
+                stub_x = x + activ[2] + 0.45
+                strap_right = stub_x + 0.2
+                via(cell, "Metal1", "Metal2", stub_x, strap_y)
+                router.stub(net, stub_x, strap_y)
+        else:
+            (gx0, _), (gx1, _) = gates[fingers[0]]
+            stub_x = x + (gx0 + gx1) / 2
+            via(cell, "Metal1", "Metal2", stub_x, strap_y)
+            router.stub(net, stub_x, strap_y)
+        rect(cell, "Metal1", strap_left, strap[0], strap_right, strap[1])
+    return strap_top
+
+
+def centroid_rows(units, slots, middle):
+    """Drain net of each pair slot in three rows: slots in the outer rows, slots + 1 in the middle one,
+    point-symmetric about the middle slot, which takes the one net with an odd count."""
+    odd = [net for net, count in units.items() if count % 2]
+    if len(odd) != 1 or units[odd[0]] != 1 or middle != odd[0]:
+        sys.exit("core.py: lna_bias DAC units do not fit the common centroid")
+    rows = [[None] * slots, [None] * (slots + 1), [None] * slots]
+    rows[1][slots // 2] = middle
+    pairs = [((0, column), (2, slots - 1 - column)) for column in range(slots)]
+    pairs += [((1, column), (1, slots - column)) for column in range(slots // 2)]
+
+    def distance(pair):
+        (row, column), _ = pair
+        offset = column - (slots - 1) / 2 if row != 1 else column - slots / 2
+        return math.hypot(offset, 4.0 * (row - 1))
+
+    pairs.sort(key=distance)
+    sequence = sorted(((index + 0.5) / (count // 2), net) for net, count in units.items() if count > 1
+                      for index in range(count // 2))
+    if len(sequence) != len(pairs):
+        sys.exit(f"core.py: lna_bias DAC has {len(sequence)} pairs of units for {len(pairs)} places")
+    for ((row_a, col_a), (row_b, col_b)), (_, net) in zip(pairs, sequence):
+        rows[row_a][col_a] = net
+        rows[row_b][col_b] = net
+    return rows
+
+
+def lna_bias():
+    RESISTORS = {  # length, um
+        "Xr1r": 134,
+        "Xrr1": 62,
+        "Xrr2": 62,
+        "Xrcn": 39,
+        "Xrcp": 78,
+        "XR2cn": 39,
+        "XR2cp": 50,
+        "XR2tg": 1.1,
+        "XR2sg": 2.8,
+    }
+    RESISTOR_NETS = {  # kind, left end, right end
+        "Xr1r": ("rhigh", "senser", "midr"),
+        "Xrr1": ("rhigh", "vdd", "vref"),
+        "Xrr2": ("rhigh", "vref", "vss"),
+        "Xrcn": ("rppd", "sn", "vss"),
+        "Xrcp": ("rppd", "vdd", "sp"),
+        "XR2cn": ("rppd", "yn_2", "vss"),
+        "XR2cp": ("rppd", "vdd", "ypp_2"),
+        "XR2tg": ("rhigh", "vdd", "vbg"),
+        "XR2sg": ("rhigh", "yf_2", "vss"),
+    }
+    LINES = [["Xr1r"], ["Xrcp", "XR2cp"], ["Xrr1", "Xrr2"], ["Xrcn", "XR2cn", "XR2tg", "XR2sg"]]
+    DAC_UNITS = {  # drain net: pairs of 0.5 um by 2 um fingers
+        "iref": 16,  # XMdref
+        "pf": 8,  # XMfix0
+        "sum": 12,  # XMdfix
+        "d1": 1,
+        "d2": 2,
+        "d3": 4,
+        "tail": 8,  # XMet
+        "pc": 8,  # XMfix1
+        "vcp": 10,  # XMcpb
+        "vcp2": 16,  # XM2cpb
+    }
+    PORTS = ["vdd", "vss", "iref", "b0", "b1", "b2", "b3", "vbn", "vcn", "vcp", "vls", "vlsr", "vbp2", "vcn2",
+             "vcp2", "vbg", "vbs", "outr", "senser"]
+    LINE_PITCH = 2.0
+    RESISTOR_GAP = 2.0
+    ROW_GAP = 0.5  # channel top to the next tap
+
+    cell = gdstk.Cell("lna_bias")
+    router = Router(cell)
+
+    # RESISTORS
+    # Straight, one line above another, each end up on Metal2 to the channel above.
+    y = 0.0
+    right = 0.0
+    for index, line in enumerate(LINES):
+        x = 1.5 * index
+        for name in line:
+            kind, left_net, right_net = RESISTOR_NETS[name]
+            length = RESISTORS[name]
+            device = pcell(kind, w="0.5u", l=f"{length:g}u", b="0")
+            origin = x + length + 0.61
+            place(cell, device, origin, y, rotation=math.pi / 2)
+            for net, (ex, ey) in zip((left_net, right_net), resistor_ends(device, origin, y, rotated=True)):
+                via(cell, "Metal1", "Metal2", ex, ey)
+                router.stub(net, ex, ey)
+            x = origin + 0.61 + RESISTOR_GAP
+        right = max(right, x)
+        y += LINE_PITCH
+    y = router.channel(y - LINE_PITCH + 1.2) + ROW_GAP
+
+    # TRIM DAC MIRRORS
+    # All mirror iref at L = 2 um, in three rows about one centre, with tied dummies at the row ends.
+    # XMd0 has one finger, which no shared drain stripe can hold, so it closes the middle row.
+    rows = centroid_rows(DAC_UNITS, 28, "d1")
+    for index, units in enumerate(rows):
+        row = shared("nmos", 0.5, 2, units, "iref", "vss", dummies=1)
+        if index == 1:
+            row["stripes"] = row["stripes"][:-1] + ["d0"]
+            row["gates"] = row["gates"][:-1] + ["iref"]
+        strap_top, row_right = draw_row(cell, router, "n", [row], y, 0.0 if index != 1 else -2.38 / 2)
+        right = max(right, row_right)
+        y = router.channel(strap_top + 0.5) + ROW_GAP
+
+    # NMOS ROW
+    # The replica and reference copies open the row at the block's edge. The error amplifier pair is
+    # interdigitated as e1 e2 e2 e1 on one diffusion with dummies tied to the tail, e1 gates strapped
+    # above and e2 gates below.
+    pair = dict(device="nmos", w=10.0, l=1,
+                stripes=["tail", "tail", "ea", "tail", "vls", "tail", "vls", "tail", "ea", "tail", "tail"],
+                gates=["tail", "vref", "vref", "outr", "outr", "outr", "outr", "vref", "vref", "tail"],
+                below="outr")
+    nmos_row = [
+        mos("nmos", 3, 0.13, "outr", "vcn", "xq", 6),  # XMq2
+        mos("nmos", 4, 0.13, "xq", "vbn", "vss", 8),  # XMq1
+        mos("nmos", 4, 0.13, "xr", "vbn", "vss", 8),  # XMr1
+        mos("nmos", 3, 0.13, "vbn", "vcn", "xr", 6),  # XMr2
+        pair,
+        dict(device="nmos", w=8.0, l=1, stripes=["vss", "vgref", "vss", "vbp2", "vss"], gates=["vgref"] * 4),
+        mos("nmos", 1, 0.13, "d0", "b0", "sum", 1),
+        mos("nmos", 1, 0.13, "d1", "b1", "sum", 1),
+        mos("nmos", 1, 0.13, "d2", "b2", "sum", 1),
+        mos("nmos", 1, 0.13, "d3", "b3", "sum", 1),
+        mos("nmos", 0.5, 0.13, "vcn", "vcn", "sn", 1),
+        mos("nmos", 0.5, 0.13, "vcn2", "vcn2", "yn_2", 1),
+        mos("nmos", 0.6, 0.13, "vbg", "vbg", "yf_2", 1),
+        mos("nmos", 0.5, 0.3, "vbs", "vbs", "vss", 1),
+        mos("nmos", 0.75, 10, "midr", "vlsr", "vss", 1),
+    ]
+    strap_top, row_right = draw_row(cell, router, "n", nmos_row, y, 0.0)
+    right = max(right, row_right)
+    y = router.channel(strap_top + 0.5) + ROW_GAP
+
+    # PMOS ROW
+    # XMq3 in its own well at the edge above XMq2, then XMq4, and the own wells of XMcp and XM2cp at the end.
+    mirror = ["vbn", "vbn", "vbn", "sum", "vbn", "vbn", "vbn"]  # XMpr1 to XMpr6 about XMpd
+    feeds = ["pc", "vcn", "vcn2", "vcn", "vcn2"] * 4  # XMpc, XMcnb, XM2cnb
+    pmos_row = [
+        mos("pmos", 4.5, 0.13, "outr", "vcp", "xpq", 9, well="xpq"),  # XMq3
+        mos("pmos", 4, 0.13, "xpq", "midr", "vdd", 8),  # XMq4
+        shared("pmos", 2, 1, mirror, "sum", "vdd", dummies=1),
+        shared("pmos", 1, 1, ["pf", "vgref", "vgref"], "pf", "vdd"),  # XMpf, XMpg1, XMpg2
+        shared("pmos", 1, 1, feeds, "pc", "vdd"),
+        shared("pmos", 1, 1, ["ea", "vls"], "ea", "vdd"),  # XMel1, XMel2
+        mos("pmos", 0.67, 0.13, "xb_2", "vbp2", "vdd", 1),
+        mos("pmos", 0.67, 0.13, "vbp2", "vcp2", "xb_2", 1),
+        mos("pmos", 0.67, 0.13, "vbs", "vbp2", "vdd", 1),
+        mos("pmos", 0.3, 10, "midr", "vss", "vdd", 1),
+        mos("pmos", 0.5, 0.13, "vcp", "vcp", "sp", 1, well="sp"),
+        mos("pmos", 1, 0.13, "vcp2", "vcp2", "ypp_2", 1, well="ypp_2"),
+    ]
+    strap_top, row_right = draw_row(cell, router, "p", pmos_row, y, 0.0)
+    right = max(right, row_right)
+    top = router.channel(strap_top + 0.5)
+
+    # CAPACITORS
+    # Both sit on Metal5 and TopMetal1 over the devices. Xcc covers the resistors and the DAC rows at
+    # the left, and Xcmidr sits near the replica, its plate joined to that of Xcc on Metal5.
+    cc_side, cmidr_side = 41, 2
+    cc = pcell("cmim", w=f"{cc_side}u", l=f"{cc_side}u")
+    place(cell, cc, 0.6, 0.0)
+    cc_centre = (0.6 + cc_side / 2, cc_side / 2)
+    vls_y = cc_side + 2.5  # TM1.b from the top plate
+    vss_plate_y = cc_side / 2
+    cmidr_y = cc_side / 2 + 8.0
+    router.reach["vls"] = [vls_y]
+    router.reach["vss"] = [vss_plate_y]
+    router.reach["midr"] = [cmidr_y]
+
+    router.bus_x["vss"] = 1.0
+    router.bus_x["vdd"] = router.rails["vdd"][0][1] + 1.0
+    router.finish(-2.0, right, PORTS)
+
+    via(cell, "Metal4", "Metal5", router.bus_x["vss"], vss_plate_y, columns=2, rows=2)
+    vls_x = router.bus_x["vls"]
+    via(cell, "Metal4", "TopMetal1", vls_x, vls_y, columns=2, rows=2)
+    wire(cell, "TopMetal1", [(vls_x, vls_y), (cc_centre[0], vls_y), cc_centre], 1.64)
+
+    midr_x = router.bus_x["midr"]
+    cmidr = pcell("cmim", w=f"{cmidr_side}u", l=f"{cmidr_side}u")
+    cmidr_x = midr_x + 4.0
+    place(cell, cmidr, cmidr_x - cmidr_side / 2, cmidr_y - cmidr_side / 2)
+    via(cell, "Metal4", "TopMetal1", midr_x, cmidr_y, columns=2, rows=2)
+    rect(cell, "TopMetal1", midr_x - 0.82, cmidr_y - 0.82, cmidr_x + 0.63, cmidr_y + 0.82)
+    rect(cell, "Metal5", 0.0, cmidr_y - 1.4, cmidr_x, cmidr_y - 0.8)
+    return cell
+
+
+BLOCKS = {"lna_capbank": lna_capbank, "lna_stage1": lna_stage1, "lna_bias": lna_bias}
 
 
 def main():

@@ -59,16 +59,16 @@ vsched_p9 sched_p9 0 {tone_p9}
 .include production_trim.spice
 
 .control
-let vdsat_s1_n1 = 0
-let vdsat_s1_n2 = 0
-let vdsat_s1_p2 = 0
-let vdsat_s1_p1 = 0
-let vdsat_s2_n1 = 0
-let vdsat_s2_n2 = 0
-let vdsat_s2_p2 = 0
-let vdsat_s2_p1 = 0
-let vdsat_buf_f = 0
-let vdsat_buf_s = 0
+let rest_s1_n1 = 0
+let rest_s1_n2 = 0
+let rest_s1_p2 = 0
+let rest_s1_p1 = 0
+let rest_s2_n1 = 0
+let rest_s2_n2 = 0
+let rest_s2_p2 = 0
+let rest_s2_p1 = 0
+let rest_buf_f = 0
+let rest_buf_s = 0
 let powers = vector(9) * 0
 let level = 0
 let levels = 0
@@ -83,16 +83,16 @@ let nearest = 1000
 let low_from = 0
 let low_to = 0
 op
-let vdsat_s1_n1 = @n.xdut.xs1.xmn1a.nsg13_lv_nmos[vdss]
-let vdsat_s1_n2 = @n.xdut.xs1.xmn2a.nsg13_lv_nmos[vdss]
-let vdsat_s1_p2 = @n.xdut.xs1.xmp2a.nsg13_lv_pmos[vdss]
-let vdsat_s1_p1 = @n.xdut.xs1.xmp1a.nsg13_lv_pmos[vdss]
-let vdsat_s2_n1 = @n.xdut.xs2.xmn1.nsg13_lv_nmos[vdss]
-let vdsat_s2_n2 = @n.xdut.xs2.xmn2.nsg13_lv_nmos[vdss]
-let vdsat_s2_p2 = @n.xdut.xs2.xmp2.nsg13_lv_pmos[vdss]
-let vdsat_s2_p1 = @n.xdut.xs2.xmp1.nsg13_lv_pmos[vdss]
-let vdsat_buf_f = @n.xdut.xbuf.xmf.nsg13_lv_nmos[vdss]
-let vdsat_buf_s = @n.xdut.xbuf.xmsa.nsg13_lv_nmos[vdss]
+let rest_s1_n1 = v(xdut.xs1.xn)
+let rest_s1_n2 = v(xdut.o1) - v(xdut.xs1.xn)
+let rest_s1_p2 = v(xdut.xs1.xp) - v(xdut.o1)
+let rest_s1_p1 = v(vdd1) - v(xdut.xs1.xp)
+let rest_s2_n1 = v(xdut.xs2.xn)
+let rest_s2_n2 = v(xdut.o2) - v(xdut.xs2.xn)
+let rest_s2_p2 = v(xdut.xs2.xp) - v(xdut.o2)
+let rest_s2_p1 = v(vdd) - v(xdut.xs2.xp)
+let rest_buf_f = v(vdd) - v(xdut.xbuf.src)
+let rest_buf_s = v(xdut.xbuf.src)
 let rise = v(sched_rise)
 let hold = v(sched_hold)
 let period = v(sched_period)
@@ -135,7 +135,9 @@ wrdata tone.txt v(src) v(rfout) v(xdut.o1) v(xdut.o2)
 rusage time
 
 * HEADROOM AT THE PEAKS
-* Least Vds over the second half of the hold nearest -22 dBm, less the device's Vdsat at rest.
+* Least Vds over the second half of the hold nearest -22 dBm, less the device's Vds at rest.
+* Node voltages only, so that it reads the same on the extracted core; the op bench prints
+* each device's Vds - Vdsat at rest on the schematic.
 meas tran low_s1_n1 min v(xdut.xs1.xn) from=$&low_from to=$&low_to
 let vds_s1_n2 = v(xdut.o1) - v(xdut.xs1.xn)
 meas tran low_s1_n2 min vds_s1_n2 from=$&low_from to=$&low_to
@@ -153,18 +155,18 @@ meas tran low_s2_p1 min vds_s2_p1 from=$&low_from to=$&low_to
 let vds_buf_f = v(vdd) - v(xdut.xbuf.src)
 meas tran low_buf_f min vds_buf_f from=$&low_from to=$&low_to
 meas tran low_buf_s min v(xdut.xbuf.src) from=$&low_from to=$&low_to
-let peak_margin_s1_n1 = low_s1_n1 - vdsat_s1_n1
-let peak_margin_s1_n2 = low_s1_n2 - vdsat_s1_n2
-let peak_margin_s1_p2 = low_s1_p2 - vdsat_s1_p2
-let peak_margin_s1_p1 = low_s1_p1 - vdsat_s1_p1
-let peak_margin_s2_n1 = low_s2_n1 - vdsat_s2_n1
-let peak_margin_s2_n2 = low_s2_n2 - vdsat_s2_n2
-let peak_margin_s2_p2 = low_s2_p2 - vdsat_s2_p2
-let peak_margin_s2_p1 = low_s2_p1 - vdsat_s2_p1
-let peak_margin_buf_f = low_buf_f - vdsat_buf_f
-let peak_margin_buf_s = low_buf_s - vdsat_buf_s
-print peak_margin_s1_n1 peak_margin_s1_n2 peak_margin_s1_p2 peak_margin_s1_p1
-print peak_margin_s2_n1 peak_margin_s2_n2 peak_margin_s2_p2 peak_margin_s2_p1
-print peak_margin_buf_f peak_margin_buf_s
+let swing_s1_n1 = low_s1_n1 - rest_s1_n1
+let swing_s1_n2 = low_s1_n2 - rest_s1_n2
+let swing_s1_p2 = low_s1_p2 - rest_s1_p2
+let swing_s1_p1 = low_s1_p1 - rest_s1_p1
+let swing_s2_n1 = low_s2_n1 - rest_s2_n1
+let swing_s2_n2 = low_s2_n2 - rest_s2_n2
+let swing_s2_p2 = low_s2_p2 - rest_s2_p2
+let swing_s2_p1 = low_s2_p1 - rest_s2_p1
+let swing_buf_f = low_buf_f - rest_buf_f
+let swing_buf_s = low_buf_s - rest_buf_s
+print swing_s1_n1 swing_s1_n2 swing_s1_p2 swing_s1_p1
+print swing_s2_n1 swing_s2_n2 swing_s2_p2 swing_s2_p1
+print swing_buf_f swing_buf_s
 .endc
 .end

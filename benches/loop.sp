@@ -27,7 +27,7 @@ Xs2 vdd 0 o1 o2 sense2 vbp2 vcn2 vcp2 lna_stage2
 Xbuf vdd 0 o2 out vbg vbs lna_buffer
 Xbias vdd 0 iref b0 b1 b2 b3 vbn vcn vcp vls vlsr vbp2 vcn2 vcp2 vbg vbs outr senser lna_bias
 Xdecap vdd vdd1 0 lna_decap
-Cw_gate gate 0 48f
+Cw_gate gate 0 10f
 Cw_o1 o1 0 30f
 Cw_o2 o2 0 21f
 Cw_out out 0 67f

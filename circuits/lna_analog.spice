@@ -14,8 +14,9 @@ Xdecap vdd vdd1 vss lna_decap
 * WIRE LOADS
 * Estimates of the routing between blocks, 0.2 fF/um of Metal3 to Metal5 over substrate, and
 * of the bottom plates of the signal-path cap_cmim, whose model leaves them out (0.8 % plus
-* 7 fF each, from the kit's RF MIM model). A block loses its own once it is drawn and extracted.
-Cw_gate gate vss 48f  $ 50 um from the inductor pad (10 fF), plates of the 2 pF block (23 fF) and the 1 pF Mp1 coupling (15 fF)
+* 7 fF each, from the kit's RF MIM model). A block loses its own once it is drawn and
+* extracted, so stage 1 and the cap bank bring theirs.
+Cw_gate gate vss 10f  $ 50 um from the inductor pad
 Cw_o1 o1 vss 30f  $ 30 um to cap bank and stage 2 (6 fF), plates of the two 0.6 pF stage-2 couplings (24 fF)
 Cw_o2 o2 vss 21f  $ 30 um to the buffer (6 fF), plate of its 1 pF coupling (15 fF)
 Cw_out out vss 67f  $ 100 um to the output pad (20 fF), plate of the 5 pF output block (47 fF)

@@ -148,7 +148,7 @@ def unique(boxes):
 
 
 def mos_strap(cell, device, x, y, side, width=0.5):
-    """Join a MOS PCell's gate fingers by a poly bar above or below the active area, under a Metal1 strap.
+    """Join a MOS PCell's gate fingers by a poly bar above or below the active area, under a Metal1 strap centred on it.
 
     Returns the bottom and top of the strap."""
     activ = extent(device, "Activ")
@@ -158,7 +158,7 @@ def mos_strap(cell, device, x, y, side, width=0.5):
     rect(cell, "GatPoly", left, bar_y, right, bar_y + 0.30)
     for (gx0, _), (gx1, _) in gates:
         via(cell, "GatPoly", "Metal1", x + (gx0 + gx1) / 2, bar_y + 0.15)
-    strap = (bar_y + 0.05, bar_y + 0.05 + width) if side == "above" else (bar_y + 0.25 - width, bar_y + 0.25)
+    strap = (bar_y + 0.15 - width / 2, bar_y + 0.15 + width / 2)
     rect(cell, "Metal1", left, strap[0], right, strap[1])
     return strap
 
@@ -376,6 +376,7 @@ def lna_stage1():
     GAP = 3.0  # between the halves of each pair, holds the gate via stacks
     WELL_GAP = 2.0  # NW.b1, 1.8 um between wells on different nets
     CAP_GAP = 1.2  # between Metal5 plates
+    STRAP = 0.2  # Metal1 gate straps, no wider than their poly bars, for less gate-net capacitance
 
     cell = gdstk.Cell("lna_stage1")
 
@@ -404,14 +405,14 @@ def lna_stage1():
     y_n1 = 2.0
     xn_bar = (y_n1 + 0.75, y_n1 + 1.15)
     y_n2 = xn_bar[1] + 0.3
-    strap_n2 = (y_n2 + 0.73, y_n2 + 1.23)
-    out_bus = (strap_n2[1] + 0.4, strap_n2[1] + 1.2)
+    strap_n2 = (y_n2 + 0.83 - STRAP / 2, y_n2 + 0.83 + STRAP / 2)
+    out_bus = (strap_n2[1] + 0.85, strap_n2[1] + 1.35)
     y_p2 = out_bus[1] + 0.4 + 0.73
     xp_tap = y_p2 + 0.9
     xp_well_top = xp_tap + 1.24
     y_p1 = round(xp_well_top + WELL_GAP + 0.31, 2)
-    strap_p1 = (y_p1 + 0.73, y_p1 + 1.23)
-    vdd_tap = strap_p1[1] + 0.3
+    strap_p1 = (y_p1 + 0.83 - STRAP / 2, y_p1 + 0.83 + STRAP / 2)
+    vdd_tap = strap_p1[1] + 0.6
     vdd_well_top = vdd_tap + 1.24
 
     # input pair and cascodes, halves side by side
@@ -422,19 +423,19 @@ def lna_stage1():
     for x in (n1_a, n1_b):
         place(cell, n1, x, y_n1)
         mos_stripes(cell, n1, x, y_n1, "even", vss_y, sum(xn_bar) / 2, land=True)
-        strap_n1 = mos_strap(cell, n1, x, y_n1, "below")
+        strap_n1 = mos_strap(cell, n1, x, y_n1, "below", STRAP)
     for x in (n2_a, n2_b):
         place(cell, n2, x, y_n2)
         mos_stripes(cell, n2, x, y_n2, "odd", sum(out_bus) / 2, sum(xn_bar) / 2)
-        mos_strap(cell, n2, x, y_n2, "above")
+        mos_strap(cell, n2, x, y_n2, "above", STRAP)
     for x in (p2_a, p2_b):
         place(cell, p2, x, y_p2)
         mos_stripes(cell, p2, x, y_p2, "odd", sum(out_bus) / 2, xp_tap + 0.5)
-        strap_p2 = mos_strap(cell, p2, x, y_p2, "below")
+        strap_p2 = mos_strap(cell, p2, x, y_p2, "below", STRAP)
     for x in (p1_a, p1_b):
         place(cell, p1, x, y_p1)
         mos_stripes(cell, p1, x, y_p1, "even", vdd_tap + 0.5, xp_tap + 0.5, land=True)
-        mos_strap(cell, p1, x, y_p1, "above")
+        mos_strap(cell, p1, x, y_p1, "above", STRAP)
 
     rect(cell, "Metal1", n1_a, xn_bar[0], n1_b + n1_w, xn_bar[1])
     out_right = rail_right + 2.5

@@ -51,9 +51,16 @@ review:
 	signoff sim $(CONFIG) op --corner fast_cold --at temp=85 --samples 2 --out build/review/op_ff_hot
 	signoff sim $(CONFIG) startup --corner slow_hot --at cblock=100p --out build/review/startup_100p
 
-# PCells are drawn by $(PYTHON_EXE), a Python with KLayout's module.
+# PCells are drawn by $(PYTHON_EXE), a Python with KLayout's module. Each block is then
+# extracted by signoff and its fingers merged for the models configuration.
+DRAWN := lna_capbank lna_stage1 lna_bias
+
 core:
 	$(PYTHON) layout/core.py
+	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 
 pictures: core
 	$(PYTHON_EXE) layout/picture.py build/gds/lna_capbank.gds doc/lna_capbank.png

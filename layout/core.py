@@ -614,8 +614,9 @@ class Router:
     """Metal2 stubs from the devices up into a channel of Metal3 tracks above each row, one track a net,
     and Metal4 buses that join a net's tracks and rails across the channels."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, quiet=()):
         self.cell = cell
+        self.quiet = list(quiet)  # lowest levels, each with a free level above it
         self.stubs = []
         self.tracks = {}  # net: [(y, x_min, x_max)]
         self.rails = {}  # net: [(y, x0, x1)] Metal1 rails
@@ -625,8 +626,9 @@ class Router:
     def stub(self, net, x, y):
         self.stubs.append((net, x, y))
 
-    def channel(self, bottom):
-        """Tracks for the stubs drawn since the last channel; returns the channel's top."""
+    def channel(self, bottom, from_right=False):
+        """Tracks for the stubs drawn since the last channel, lowest for the nets met first from the left
+        (or the right); returns the channel's top."""
         stubs = sorted(self.stubs, key=lambda stub: stub[1])
         for index, (net_a, xa, _) in enumerate(stubs):
             for net_b, xb, _ in stubs[index + 1:]:
@@ -635,10 +637,15 @@ class Router:
                 if net_b != net_a:
                     sys.exit(f"core.py: lna_bias stubs of {net_a} and {net_b} at x {xa:.3f} and {xb:.3f} collide")
         nets = []
-        for net, _, _ in stubs:
+        for net, _, _ in stubs[::-1] if from_right else stubs:
             if net not in nets:
                 nets.append(net)
-        level = {net: bottom + 0.25 + index * TRACK_PITCH for index, net in enumerate(nets)}
+
+        # quiet nets lowest, so their stubs stay short and cross no other track
+        quiet = [net for net in self.quiet if net in nets]
+        nets = quiet + [net for net in nets if net not in quiet]
+        offset = {net: (2 * index if index < len(quiet) else index + len(quiet)) for index, net in enumerate(nets)}
+        level = {net: bottom + 0.25 + offset[net] * TRACK_PITCH for net in nets}
         for net, x, y in stubs:
             rect(self.cell, "Metal2", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, level[net])
             via(self.cell, "Metal2", "Metal3", x, level[net])
@@ -646,7 +653,7 @@ class Router:
             xs = [x for name, x, _ in stubs if name == net]
             self.tracks.setdefault(net, []).append([level[net], min(xs), max(xs)])
         self.stubs = []
-        return bottom + 0.5 + len(nets) * TRACK_PITCH
+        return bottom + 0.5 + (len(nets) + len(quiet)) * TRACK_PITCH
 
     def rail(self, net, y, x0, x1):
         self.rails.setdefault(net, []).append((y, x0, x1))
@@ -710,28 +717,23 @@ def mos(device, w, l, drain, gate, source, ng, well=None):
 
 def shared(device, finger_w, l, units, gate, rail, dummies=0):
     """Devices sharing one diffusion, two fingers on each drain stripe: units is a list of drain nets,
-    one a pair of fingers, between rail stripes. Dummies at both ends are tied to the rail."""
+    one a pair of fingers, between rail stripes. Dummies at both ends, and units on the rail, are tied to it."""
     stripes = [rail] * (dummies + 1)
     gates = [rail] * dummies
     for drain in units:
         stripes += [drain, rail]
-        gates += [gate, gate]
+        gates += [rail, rail] if drain == rail else [gate, gate]
     stripes += [rail] * dummies
     gates += [rail] * dummies
     return dict(device=device, w=finger_w * len(gates), l=l, stripes=stripes, gates=gates, well=None)
 
 
-def draw_row(cell, router, kind, items, tap_y, left):
-    """One row of MOS PCells over its tap, rail stripes down to the tap on Metal1, the rest up into
-    the channel above. Returns the top of the gate straps."""
-    TAP_GAP = 1.0  # tap to device
+def arrange(kind, items, left):
+    """Place a row's devices from left, setting each item's cell and x. Returns the well groups
+    [well, x0, x1] and the row's right end."""
     DEVICE_GAP = 1.2
     WELL_GAP = 3.2  # wells 2.1 um apart (NW.b1, 1.8 um between wells on different nets)
-    tap_height = 0.78 if kind == "n" else 1.0
-    y = tap_y + tap_height + TAP_GAP
     rail = "vss" if kind == "n" else "vdd"
-
-    # placement and well groups
     groups = []
     x = left
     for item in items:
@@ -746,7 +748,28 @@ def draw_row(cell, router, kind, items, tap_y, left):
         x += extent(item["cell"], "Activ")[2]
         groups[-1][2] = x
         x += DEVICE_GAP
-    right = x - DEVICE_GAP
+    return groups, x - DEVICE_GAP
+
+
+def draw_row(cell, router, kind, items, tap_y, left, anchor=None):
+    """One row of MOS PCells over its tap, rail stripes down to the tap on Metal1, the rest up into
+    the channel above. With anchor (item, x), the devices shift so that the item starts at x; an NMOS
+    row's tap still starts at left. Returns the top of the gate straps and the row's right end."""
+    TAP_GAP = 1.0  # tap to device
+    tap_height = 0.78 if kind == "n" else 1.0
+    y = tap_y + tap_height + TAP_GAP
+    rail = "vss" if kind == "n" else "vdd"
+
+    # placement and well groups
+    groups, right = arrange(kind, items, left)
+    if anchor:
+        shift = anchor[1] - anchor[0]["x"]
+        for item in items:
+            item["x"] += shift
+        for group in groups:
+            group[1] += shift
+            group[2] += shift
+        right += shift
 
     # taps
     if kind == "n":
@@ -850,9 +873,10 @@ def draw_device(cell, router, item, x, y, rail, rail_top):
     return strap_top
 
 
-def centroid_rows(units, slots, middle):
+def centroid_rows(units, slots, middle, spare="vss"):
     """Drain net of each pair slot in three rows: slots in the outer rows, slots + 1 in the middle one,
-    point-symmetric about the middle slot, which takes the one net with an odd count."""
+    point-symmetric about the middle slot, which takes the one net with an odd count. Spare units (tied
+    dummies) fill the places farthest from the middle."""
     odd = [net for net, count in units.items() if count % 2]
     if len(odd) != 1 or units[odd[0]] != 1 or middle != odd[0]:
         sys.exit("core.py: lna_bias DAC units do not fit the common centroid")
@@ -867,8 +891,9 @@ def centroid_rows(units, slots, middle):
         return math.hypot(offset, 4.0 * (row - 1))
 
     pairs.sort(key=distance)
-    sequence = sorted(((index + 0.5) / (count // 2), net) for net, count in units.items() if count > 1
-                      for index in range(count // 2))
+    sequence = sorted(((index + 0.5) / (count // 2), net) for net, count in units.items()
+                      if count > 1 and net != spare for index in range(count // 2))
+    sequence += [(1.0, spare)] * (units.get(spare, 0) // 2)
     if len(sequence) != len(pairs):
         sys.exit(f"core.py: lna_bias DAC has {len(sequence)} pairs of units for {len(pairs)} places")
     for ((row_a, col_a), (row_b, col_b)), (_, net) in zip(pairs, sequence):
@@ -893,14 +918,14 @@ def lna_bias():
         "Xr1r": ("rhigh", "senser", "midr"),
         "Xrr1": ("rhigh", "vdd", "vref"),
         "Xrr2": ("rhigh", "vref", "vss"),
-        "Xrcn": ("rppd", "sn", "vss"),
+        "Xrcn": ("rppd", "vss", "sn"),
         "Xrcp": ("rppd", "vdd", "sp"),
         "XR2cn": ("rppd", "yn_2", "vss"),
         "XR2cp": ("rppd", "vdd", "ypp_2"),
         "XR2tg": ("rhigh", "vdd", "vbg"),
         "XR2sg": ("rhigh", "yf_2", "vss"),
     }
-    LINES = [["Xr1r"], ["Xrcp", "XR2cp"], ["Xrr1", "Xrr2"], ["Xrcn", "XR2cn", "XR2tg", "XR2sg"]]
+    LINES = [["Xr1r"], ["XR2cp", "Xrcp"], ["Xrr1", "Xrr2"], ["Xrcn", "XR2cn", "XR2tg", "XR2sg"]]
     DAC_UNITS = {  # drain net: pairs of 0.5 um by 2 um fingers
         "iref": 16,  # XMdref
         "pf": 8,  # XMfix0
@@ -910,8 +935,8 @@ def lna_bias():
         "d3": 4,
         "tail": 8,  # XMet
         "pc": 8,  # XMfix1
-        "vcp": 10,  # XMcpb
         "vcp2": 16,  # XM2cpb
+        "vss": 4,  # tied dummies that fill the outer corners
     }
     PORTS = ["vdd", "vss", "iref", "b0", "b1", "b2", "b3", "vbn", "vcn", "vcp", "vls", "vlsr", "vbp2", "vcn2",
              "vcp2", "vbg", "vbs", "outr", "senser"]
@@ -920,7 +945,7 @@ def lna_bias():
     ROW_GAP = 0.5  # channel top to the next tap
 
     cell = gdstk.Cell("lna_bias")
-    router = Router(cell)
+    router = Router(cell, quiet=["vcp", "vcn"])
 
     # RESISTORS
     # Straight, one line above another, each end up on Metal2 to the channel above.
@@ -944,8 +969,9 @@ def lna_bias():
 
     # TRIM DAC MIRRORS
     # All mirror iref at L = 2 um, in three rows about one centre, with tied dummies at the row ends.
-    # XMd0 has one finger, which no shared drain stripe can hold, so it closes the middle row.
-    rows = centroid_rows(DAC_UNITS, 28, "d1")
+    # XMd0 has one finger, which no shared drain stripe can hold, so it closes the middle row. XMcpb is
+    # drawn apart in the NMOS row, to keep vcp out of the array's channels.
+    rows = centroid_rows(DAC_UNITS, 26, "d1")
     for index, units in enumerate(rows):
         row = shared("nmos", 0.5, 2, units, "iref", "vss", dummies=1)
         if index == 1:
@@ -956,55 +982,83 @@ def lna_bias():
         y = router.channel(strap_top + 0.5) + ROW_GAP
 
     # NMOS ROW
-    # The replica and reference copies open the row at the block's edge. The error amplifier pair is
-    # interdigitated as e1 e2 e2 e1 on one diffusion with dummies tied to the tail, e1 gates strapped
-    # above and e2 gates below.
+    # The replica and reference copies close the row at the block's right edge, with XMcn and XMcpb just
+    # inside them, so that vcp and vcn stay within the corner. The error amplifier pair is interdigitated
+    # as e1 e2 e2 e1 on one diffusion with dummies tied to the tail, e1 gates strapped above and e2 gates
+    # below.
     pair = dict(device="nmos", w=10.0, l=1,
                 stripes=["tail", "tail", "ea", "tail", "vls", "tail", "vls", "tail", "ea", "tail", "tail"],
                 gates=["tail", "vref", "vref", "outr", "outr", "outr", "outr", "vref", "vref", "tail"],
                 below="outr")
+    replica_n = mos("nmos", 3, 0.13, "outr", "vcn", "xq", 6)  # XMq2
     nmos_row = [
-        mos("nmos", 3, 0.13, "outr", "vcn", "xq", 6),  # XMq2
-        mos("nmos", 4, 0.13, "xq", "vbn", "vss", 8),  # XMq1
-        mos("nmos", 4, 0.13, "xr", "vbn", "vss", 8),  # XMr1
-        mos("nmos", 3, 0.13, "vbn", "vcn", "xr", 6),  # XMr2
-        pair,
-        dict(device="nmos", w=8.0, l=1, stripes=["vss", "vgref", "vss", "vbp2", "vss"], gates=["vgref"] * 4),
-        mos("nmos", 1, 0.13, "d0", "b0", "sum", 1),
-        mos("nmos", 1, 0.13, "d1", "b1", "sum", 1),
-        mos("nmos", 1, 0.13, "d2", "b2", "sum", 1),
-        mos("nmos", 1, 0.13, "d3", "b3", "sum", 1),
-        mos("nmos", 0.5, 0.13, "vcn", "vcn", "sn", 1),
-        mos("nmos", 0.5, 0.13, "vcn2", "vcn2", "yn_2", 1),
-        mos("nmos", 0.6, 0.13, "vbg", "vbg", "yf_2", 1),
-        mos("nmos", 0.5, 0.3, "vbs", "vbs", "vss", 1),
         mos("nmos", 0.75, 10, "midr", "vlsr", "vss", 1),
+        mos("nmos", 0.5, 0.3, "vbs", "vbs", "vss", 1),
+        mos("nmos", 0.6, 0.13, "vbg", "vbg", "yf_2", 1),
+        mos("nmos", 0.5, 0.13, "vcn2", "vcn2", "yn_2", 1),
+        mos("nmos", 1, 0.13, "d3", "b3", "sum", 1),
+        mos("nmos", 1, 0.13, "d2", "b2", "sum", 1),
+        mos("nmos", 1, 0.13, "d1", "b1", "sum", 1),
+        mos("nmos", 1, 0.13, "d0", "b0", "sum", 1),
+        dict(device="nmos", w=8.0, l=1, stripes=["vss", "vgref", "vss", "vbp2", "vss"], gates=["vgref"] * 4),
+        pair,
+        shared("nmos", 0.5, 2, ["vcp"] * 10, "iref", "vss", dummies=1),  # XMcpb, as the DAC units
+        mos("nmos", 0.5, 0.13, "vcn", "vcn", "sn", 1),  # XMcn
+        mos("nmos", 3, 0.13, "vbn", "vcn", "xr", 6),  # XMr2
+        mos("nmos", 4, 0.13, "xr", "vbn", "vss", 8),  # XMr1
+        mos("nmos", 4, 0.13, "xq", "vbn", "vss", 8),  # XMq1
+        replica_n,
     ]
-    strap_top, row_right = draw_row(cell, router, "n", nmos_row, y, 0.0)
-    right = max(right, row_right)
-    y = router.channel(strap_top + 0.5) + ROW_GAP
 
     # PMOS ROW
-    # XMq3 in its own well at the edge above XMq2, then XMq4, and the own wells of XMcp and XM2cp at the end.
+    # XMq3 in its own well above XMq2, and the own well of XMcp at the edge. XMq4, the vbn mirror and
+    # XMcnb lie inside them, XMcnb beside the XMpc array that it copies. The own well of XM2cp opens the
+    # row, because the vdd-well devices share one tap.
     mirror = ["vbn", "vbn", "vbn", "sum", "vbn", "vbn", "vbn"]  # XMpr1 to XMpr6 about XMpd
-    feeds = ["pc", "vcn", "vcn2", "vcn", "vcn2"] * 4  # XMpc, XMcnb, XM2cnb
+    feeds = ["vcn2", "pc", "vcn2"] * 4  # XM2cnb about XMpc
+    replica_p = mos("pmos", 4.5, 0.13, "outr", "vcp", "xpq", 9, well="xpq")  # XMq3
+    cascode_p = mos("pmos", 0.5, 0.13, "vcp", "vcp", "sp", 1, well="sp")  # XMcp
     pmos_row = [
-        mos("pmos", 4.5, 0.13, "outr", "vcp", "xpq", 9, well="xpq"),  # XMq3
-        mos("pmos", 4, 0.13, "xpq", "midr", "vdd", 8),  # XMq4
-        shared("pmos", 2, 1, mirror, "sum", "vdd", dummies=1),
+        mos("pmos", 1, 0.13, "vcp2", "vcp2", "ypp_2", 1, well="ypp_2"),
+        mos("pmos", 0.3, 10, "midr", "vss", "vdd", 1),
+        mos("pmos", 0.67, 0.13, "vbs", "vbp2", "vdd", 1),
+        mos("pmos", 0.67, 0.13, "vbp2", "vcp2", "xb_2", 1),
+        mos("pmos", 0.67, 0.13, "xb_2", "vbp2", "vdd", 1),
+        shared("pmos", 1, 1, ["ea", "vls"], "ea", "vdd"),  # XMel1, XMel2
         shared("pmos", 1, 1, ["pf", "vgref", "vgref"], "pf", "vdd"),  # XMpf, XMpg1, XMpg2
         shared("pmos", 1, 1, feeds, "pc", "vdd"),
-        shared("pmos", 1, 1, ["ea", "vls"], "ea", "vdd"),  # XMel1, XMel2
-        mos("pmos", 0.67, 0.13, "xb_2", "vbp2", "vdd", 1),
-        mos("pmos", 0.67, 0.13, "vbp2", "vcp2", "xb_2", 1),
-        mos("pmos", 0.67, 0.13, "vbs", "vbp2", "vdd", 1),
-        mos("pmos", 0.3, 10, "midr", "vss", "vdd", 1),
-        mos("pmos", 0.5, 0.13, "vcp", "vcp", "sp", 1, well="sp"),
-        mos("pmos", 1, 0.13, "vcp2", "vcp2", "ypp_2", 1, well="ypp_2"),
+        shared("pmos", 1, 1, ["vcn"] * 8, "pc", "vdd", dummies=1),  # XMcnb
+        shared("pmos", 2, 1, mirror, "sum", "vdd", dummies=1),
+        mos("pmos", 4, 0.13, "xpq", "midr", "vdd", 8),  # XMq4
+        replica_p,
+        cascode_p,
     ]
-    strap_top, row_right = draw_row(cell, router, "p", pmos_row, y, 0.0)
+
+    # both rows start at 0 or later, with XMq3 over XMq2
+    arrange("n", nmos_row, 0.0)
+    arrange("p", pmos_row, 0.0)
+    replica_x = max(replica_n["x"], replica_p["x"])
+
+    strap_top, row_right = draw_row(cell, router, "n", nmos_row, y, 0.0, anchor=(replica_n, replica_x))
     right = max(right, row_right)
-    top = router.channel(strap_top + 0.5)
+    y = router.channel(strap_top + 0.5, from_right=True) + ROW_GAP
+
+    strap_top, row_right = draw_row(cell, router, "p", pmos_row, y, 0.0, anchor=(replica_p, replica_x))
+    right = max(right, row_right)
+    top = router.channel(strap_top + 0.5, from_right=True)
+
+    # VCP AND VCN
+    # Both buses stand in the corner and run up to the block's top edge, where the ports leave. The vcp
+    # bus sits in the well gap between XMq3 and XMcp, the vcn bus between the ends of its two tracks.
+    vcp_x = replica_p["x"] + extent(replica_p["cell"], "Activ")[2] + 1.6
+    vcn_tracks = router.tracks["vcn"]
+    vcn_x = (max(x0 for _, x0, _ in vcn_tracks) + min(x1 for _, _, x1 in vcn_tracks)) / 2
+    if abs(vcn_x - vcp_x) < 1.5 * BUS_PITCH:
+        sys.exit(f"core.py: lna_bias vcn bus at x {vcn_x:.2f} is too close to the vcp bus")
+    router.bus_x["vcp"] = vcp_x
+    router.bus_x["vcn"] = vcn_x
+    router.reach["vcp"] = [top]
+    router.reach["vcn"] = [top]
 
     # CAPACITORS
     # Both sit on Metal5 and TopMetal1 over the devices. Xcc covers the resistors and the DAC rows at

@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/closematch_lna.toml
 CORNER ?= typical
 
-.PHONY: all tables typ plots explore trim compression-long review core pictures model datasheet test signoff check clean
+.PHONY: all tables typ plots explore trim compression-long review draw core pictures model datasheet test signoff check clean
 
 all: tables typ
 
@@ -40,23 +40,34 @@ trim:
 # The compression measurement with each tone power held for 3 us, so that the self-bias loops
 # settle fully. No CI row: about an hour of CPU.
 compression-long:
-	signoff sim $(CONFIG) compression --corner typical --out build/compression_long \
+	signoff sim $(CONFIG) compression_long --corner typical --out build/compression_long \
 	  --at tone_levels=4 --at tone_hold=3u --at tone_p2=-26 --at tone_p3=-24 --at tone_p4=-22
 
 # Design-review runs that are no CI row: ten samples at typical and slow_cold, the
-# ff, 85 C, 1.32 V crossing on two samples, and start-up behind a 100 pF port block.
-review:
-	signoff sim $(CONFIG) op --corner typical --samples 10 --out build/review/op_typical
-	signoff sim $(CONFIG) op --corner slow_cold --samples 10 --out build/review/op_slow_cold
-	signoff sim $(CONFIG) op --corner fast_cold --at temp=85 --samples 2 --out build/review/op_ff_hot
+# ff, 85 C, 1.32 V crossing on two samples, start-up behind a 100 pF port block, and the
+# crossings of review/crossings.toml with the op bench (schematic, for its device probes) and
+# the S-parameters (drawn core).
+CROSSINGS := ff_hot_low ss_cold_high ss_bcs ff_wcs
+
+review: core
+	signoff sim $(CONFIG) op --schematic --corner typical --samples 10 --out build/review/op_typical
+	signoff sim $(CONFIG) op --schematic --corner slow_cold --samples 10 --out build/review/op_slow_cold
+	signoff sim $(CONFIG) op --schematic --corner fast_cold --at temp=85 --samples 2 --out build/review/op_ff_hot
 	signoff sim $(CONFIG) startup --corner slow_hot --at cblock=100p --out build/review/startup_100p
+	@for corner in $(CROSSINGS); do \
+	  signoff sim review/crossings.toml op --schematic --corner $$corner --out build/review/op_$$corner && \
+	  signoff sim review/crossings.toml sparam --corner $$corner --out build/review/sparam_$$corner || exit 1; \
+	done
 
 # PCells are drawn by $(PYTHON_EXE), a Python with KLayout's module. Each block is then
-# extracted by signoff and its fingers merged for the models configuration.
+# extracted by signoff and its fingers merged for the models configuration. The layout faults
+# rebuild with draw alone, since the extraction refuses a layout that does not match.
+draw:
+	$(PYTHON) layout/core.py
+
 DRAWN := lna_capbank lna_stage1 lna_bias
 
-core:
-	$(PYTHON) layout/core.py
+core: draw
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell && \
 	  $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \

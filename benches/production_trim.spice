@@ -9,7 +9,7 @@
 * Every vector of the procedure is made before the first analysis, in the constant plot,
 * so that destroy all after each run leaves it.
 let vcorner = 0
-let target = 1.9e-3
+let target = 1.8e-3
 let current = vector(16) * 0
 let reflection = vector(8) * 0
 let lo = 0

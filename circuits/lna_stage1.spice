@@ -10,7 +10,7 @@ Xrbn gn vbn vss rhigh w=0.5u l=6u  $ 20 kohm, F adds 0.01
 Xrbp gp mid vss rhigh w=0.5u l=6u  $ 20 kohm
 
 * INPUT PAIR
-XMn1a xn gn vss vss sg13_lv_nmos w=32u l=0.13u ng=64  $ with XMn1b 30 uA/um at 1.9 mA, gm/ID 8.5
+XMn1a xn gn vss vss sg13_lv_nmos w=32u l=0.13u ng=64  $ with XMn1b 28 uA/um at the trimmed 1.8 mA
 XMn1b xn gn vss vss sg13_lv_nmos w=32u l=0.13u ng=64
 XMp1a xp gp vdd1 vdd1 sg13_lv_pmos w=32u l=0.13u ng=64  $ with XMp1b gm/ID 5.7, narrow for less Cin and a larger Lg
 XMp1b xp gp vdd1 vdd1 sg13_lv_pmos w=32u l=0.13u ng=64

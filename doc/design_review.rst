@@ -3,12 +3,14 @@ Design review
 
 The plan of closematch_lna was read by reviewers who had no part in it and were given only the
 specification and the plan. They worked cases by hand and reported the faults they could show.
-A second reading of the plan added two cases. The plan carries the fixes, and each finding
-below names the test or run that covers it in this project, with what that run gave.
+A second reading of the plan added two cases (S1 and S2). The plan carries the fixes, and each
+finding below names the test or run that covers it in this project, with what that run gave.
 
-Figures are from the schematic (sg13_lv transistors, kit passives, estimated wire loads),
-made by ``signoff sim`` or ``signoff run`` on ``signoff/closematch_lna.toml``. The runs that
-are not CI rows are made by ``make review`` and were run once for this table.
+The figures of the first two tables are those of the first circuit, from the schematic
+(sg13_lv transistors, kit passives, estimated wire loads), made by ``signoff sim`` or
+``signoff run`` on ``signoff/closematch_lna.toml``. The last table holds the present design,
+with stage 1, the cap bank and the bias generator drawn and extracted. The runs that are not
+CI rows are made by ``make review`` and were run once for these tables.
 
 .. list-table::
    :header-rows: 1
@@ -102,14 +104,14 @@ are not CI rows are made by ``make review`` and were run once for this table.
      - moderate
      - Caught by the s11 row and a project row on the model's S11.
      - Not built yet. The fault and the rows are pending.
-   * - 13
+   * - S1
      - Self-biased outputs sit one Vgs from a rail, so both stages lose headroom at
        slow_cold.
      - serious
      - A level-shift current at the self-bias node of each stage. In stage 1 the error
        amplifier sets it through the replica, in stage 2 an output sense inverter does.
      - op bench on ten samples: vo1 and vo2 within 40 mV of vdd/2 at typical and slow_cold.
-   * - 14
+   * - S2
      - R_dev falls with C_L below 50 ohm, so the cap trim always ends at code 0, and a unit
        ten times too large escapes.
      - serious

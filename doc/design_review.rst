@@ -190,3 +190,139 @@ simulated in the reading.
        replica's own loop has no port and is not measured.
      - loop prints ``stage1_pm_deg``, 73 to 120 degrees over the corners. The replica loop is
        listed as pending.
+
+Review of the first circuit and of the plan's second edition
+------------------------------------------------------------
+
+The first circuit was read against the specification and the plan, with short simulations that
+reproduced its README figures. A reviewer then worked the plan's second edition by hand and with
+short simulations of the chain under ideal bias, and an exploration of the whole chain followed.
+Cases 13 to 26 are theirs. Case T is a slip of a make target found on the way. Figures are from
+the extracted core (stage 1, the cap bank and the bias generator drawn and extracted, stage 2,
+the buffer and the decoupling schematic), made by ``signoff run signoff/closematch_lna.toml`` on
+the tree that carries this table, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - 13
+     - The four-device stacks do not fit 1.08 V. At slow_hot the bias left the input devices
+       0.10 to 0.17 V below Vdsat and the cascodes above it, the cascode-bias feeds got 5 to
+       8 uA instead of 10 uA, and S21 fell to 3.1 dB.
+     - serious
+     - The cascode gates come from a copy of each cascode at its density raised by Ib Rc, so
+       each input device gets Ib Rc of Vds and the cascode takes the rest. The feeds come from a
+       sparse PMOS mirror and an iref sink. The PMOS cascodes sit in wells tied to their sources.
+       Partly fixed: with the cascodes' Vgs at 0.7 to 0.78 V the NMOS cascode gate still sits
+       within 70 mV of vdd at slow_hot, where the feed runs short.
+     - ``signoff sim ... op --schematic``, slow_hot: stage-1 Mn1 and Mp1 at -0.016 and -0.079 V
+       from Vdsat, stage-2 inputs at +0.019 and -0.092 V. S21 at slow_hot is 1.24 dB on the
+       extracted core, and the S21 row is pending (design notes on the sizing map and the S21
+       attempts).
+   * - 14
+     - The cap trim trims nothing: it picks code 0 everywhere, and the 0.3 um hold PMOS loads the
+       stage-1 output with about 330 uS when the bank is off.
+     - serious
+     - The hold devices are 4 um long. The bank's reach is measured and stated. The trim still
+       picks code 0, because a smaller stage-1 load deepens the match at every corner of this
+       sizing, so the bank is a fine trim that this design does not call on.
+     - trim prints S11 at every cap code: -10.91 to -10.49 dB at typical from code 0 to 7, code
+       0 in all 30 samples. capbank_step reads 0.53 to 0.75 dB, and the planted ten-times unit
+       (fault_capbank_unit) fails it.
+   * - 15
+     - The supply was ideal; 1 nH in each supply took S21 at 7 GHz from 14.8 to 10.6 dB.
+     - serious
+     - Every bench feeds vdd and vdd1 through 1 nH and 0.2 ohm. lna_decap holds each rail with
+       22 pF and a 59 pF bank behind 6.5 ohm, Q of the resonance 0.75 to 1.19.
+     - Design note on the supply network: S21 and NF within 0.07 dB of an ideal supply at
+       typical and slow_hot (schematic). mu 1.23 to 1.49 and mu below the band 1.020 to 1.029.
+   * - 16
+     - Compression was read from a switch-on transient (-28.2 dBm) while the settled
+       continuous-wave figure was -24.3 dBm.
+     - serious
+     - A stepped tone ramped in over 50 ns and 40 ns steps, gain read over the last 50 ns of each
+       100 ns hold, drift of gain and stage-output means printed.
+     - compression at typical: -22.53 dBm, drift -0.10 dB, o1 +8.8 mV, o2 -65 mV at the power
+       nearest -22 dBm. The ip1db row is pending. ``make compression-long`` records the settled
+       figure.
+   * - 17
+     - 47 to 50 dB of gain at 0.3 GHz and mu of 1.008 to 1.012 below 1 GHz.
+     - serious
+     - Project row mu_low from 0.1 to 1 GHz. The below-band peak is printed. It was not lowered
+       in this round; the stage loads carry it, and any resistive load costs the band.
+     - sparam: peak 34.3 to 41.2 dB at 0.2 to 0.3 GHz, mu_low 1.020 to 1.029, met at every
+       corner.
+   * - 18
+     - Devices of 128 to 400 fingers and a 14 um length exceed the kit's PCell limits.
+     - moderate
+     - Every device is at most 100 fingers, wider ones repeated as instances, lengths at most
+       10 um, and the schematic is written as drawn.
+     - The three drawn blocks pass DRC and LVS in their own configurations (SIGNOFF PASS).
+   * - 19
+     - The loop bench ran at the reset codes, and the stage-1 and replica loops had no margin.
+     - moderate
+     - The loop bench runs the trim first and opens four loops by 0 V sources at test ports;
+       lna_bias gained the replica's port senser.
+     - loop: bias 50.7 to 62.0, stage 2 60.1 to 70.4, stage 1 51.9 to 96.8, replica 69.9 to
+       87.2 degrees over the corners.
+   * - 20
+     - At densities that fit 1.08 V, width and current set R_dev, and C_L moves it by under
+       1 ohm.
+     - serious
+     - Confirmed by the map; the undecoupled cascode gates add the real part that the width
+       cannot.
+     - op bench on the schematic at typical: Re(Zin) 38.2 ohm against 16.3 ohm from the relation
+       with the gates held, the difference being the cascode gates' own motion. S11 is met at
+       every corner (-8.06 to -9.40 dB).
+   * - 21
+     - At gm/ID 10 the inverter's fT is about 13.5 GHz and S21 at 8 GHz and slow_hot is near
+       0 dB.
+     - serious
+     - No density rule. The sizing came from the map of the whole chain.
+     - ``make explore``: best S21 at 8 GHz and slow_hot 8.0 dB over 300 random points with the
+       plates and rail-bound bias (design note on the sizing map). Pending.
+   * - 22
+     - The noise budget of 3.0 and 4.0 dB fails at those densities.
+     - serious
+     - The budget is taken from the simulated chain.
+     - noise: 3.98, 6.16, 3.43 and 4.77 dB over the corners. The nf row is pending at the slow
+       corners.
+   * - 23
+     - Holding 11 dB at 8 GHz at slow_hot puts about 16 dB at 7 GHz at typical, which stage 2
+       cannot swing at -22 dBm.
+     - serious
+     - Held. The present gain is lower (10.3 dB at 7 GHz), so compression comes near the row.
+     - compression at typical: -22.53 dBm with 10.13 dB of small-signal gain. Pending.
+   * - 24
+     - With half-width cascodes the PMOS cascode keeps only 16 mV at ss, 1.08 V, 85 C.
+     - moderate
+     - Superseded by case 26.
+     - op bench at slow_hot, schematic: stage-1 Mp2 at +0.007 V from Vdsat.
+   * - 25
+     - Reading a settled gain needs microseconds of 2 ps steps, hours for twelve powers.
+     - moderate
+     - CI reads the gain after 100 ns holds at a 5 ps trap step and prints the drift; the long
+       run holds 3 us.
+     - compression takes about 6 minutes of one core at typical, and the whole sign-off run
+       about 7 minutes on eight cores.
+   * - 26
+     - The plan's density rule fails; dense devices with the cascodes in triode met every row
+       under ideal bias and ideal capacitors, 10.1 to 10.4 dB at slow_hot with the plates.
+     - serious
+     - The map was redrawn with the plates and with the bias held within the rails, which costs
+       another 1.3 dB. No point meets S21 at slow_hot; the point chosen meets the most rows.
+     - ``make explore``: the plan's point gives 10.6 dB at 8 GHz and slow_hot without the plates
+       and the rails, and 6.1 dB with both. Design notes on the sizing map and the S21 attempts.
+   * - T
+     - ``make trim CORNER=ss``, as the specification writes it, stopped with "there is no corner
+       ss".
+     - minor
+     - The target maps tt, ss and ff to typical, slow_hot and fast_cold, since the trim runs at
+       27 C and 1.2 V on the named process.
+     - ``make trim CORNER=ss`` runs at slow_hot.

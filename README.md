@@ -8,66 +8,110 @@ its noise figure at 7 GHz.
 The first stage is a cascoded CMOS inverter matched by capacitive feedback. The Cgd of its
 input devices works into the load capacitance that the cascode multiplies, which gives the real
 part of the input impedance, and a gate inductor resonates the input capacitance. There is no
-source-degeneration inductor. A second cascoded inverter and an NMOS follower into 50 ohm
-follow. A replica of stage 1 with a 4-bit current trim sets the stage-1 current, and a 3-bit
-cap_cmim bank on the stage-1 load trims the match.
+source-degeneration inductor. The stage-1 cascode gates are left undecoupled, so that they move
+with the output through Cgd and add to that real part. A second cascoded inverter and an NMOS
+follower into 50 ohm follow. A replica of stage 1 with a 4-bit current trim sets the stage-1
+current, and a 3-bit cap_cmim bank on the stage-1 load trims the match. The macro carries its
+own damped decoupling of both supplies, which reach it through bond wires.
 
 ```
-            Lg 2.4 nH, Q 10
+            Lg 2.1 nH, Q 10
  in o--------^^^^------> lna_stage1 --+--> lna_stage2 -----> lna_buffer -----o out
-                         5 pF block   |    0.6 pF coupled,   NMOS follower,
-                         Mn1 from vbn |    self-biased NMOS  5 pF block
-                         Mp1 own bias |    PMOS from vbp2
+                         2 pF block   |    0.6 pF coupled,   NMOS follower,
+                         Mn1 from vbn |    self-biased NMOS  70 um at 4 mA,
+                         Mp1 own bias |    PMOS from vbp2    5 pF block
                                lna_capbank <-- c[2:0]
  iref o---> lna_bias: trim DAC, stage-1 replica and error amplifier,
             cascode and follower bias                     <-- b[3:0]
+ vdd, vdd1 ---> lna_decap: 22 pF on each rail, 59 pF behind 6.5 ohm
 ```
 
 The circuits are hand-written SPICE under `circuits/`, one block a file, and the testbenches
-are plain ngspice decks under `benches/`. The scripts, the noise-figure and stability code and
-the tone analysis are the Python package `closematch`.
+are plain ngspice decks under `benches/`. lna_stage1, lna_capbank and lna_bias are drawn from
+the kit's PCells by `layout/core.py`. The scripts, the noise-figure and stability code, the
+tone analysis and the sizing map are the Python package `closematch`.
 
 ## Results
 
-All figures are from the schematic (transistors, kit passives and estimated wire loads, no
-layout yet), made by `signoff run signoff/closematch_lna.toml` on the tree of this commit,
-which ended SIGNOFF OPEN. The limits are the specification's.
+All figures come from `signoff run signoff/closematch_lna.toml` on this tree, which ends
+SIGNOFF OPEN, with stage 1, the cap bank and the bias generator drawn and simulated from their
+extraction (Magic, capacitance only). Stage 2, the buffer and lna_decap are still schematic,
+with estimated wire loads and the bottom plates of their cap_cmim (0.8 % plus 7 fF, which the
+kit's model leaves out). This view is called the extracted core below. Every RF bench feeds
+each supply through 1 nH and 0.2 ohm and runs the production trim first. The limits are the
+specification's.
 
 | Row | Limit | typical | slow_hot | fast_cold | slow_cold | Status |
 |---|---|---|---|---|---|---|
-| S21, lowest from 6 to 8 GHz (dB) | at least 11 | 11.1 | 3.1 | 14.4 | 4.8 | missed at slow corners |
-| NF at 7 GHz (dB) | at most 4.5 | 2.91 | 5.64 | 2.33 | 4.40 | missed at slow_hot |
-| S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -8.77 | -6.84 | -8.73 | -6.92 | missed at slow corners |
-| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -28.2 | | | | missed |
-| Stability factor mu, 1 to 20 GHz | above 1 | 1.51 | 1.60 | 1.40 | 1.48 | met |
-| Stage-1 current after trim, 10 samples each (%) | within 4 | -1.9 to 1.5 over typical, slow_hot and fast_cold | | | | met |
-| Power at 1.2 V and 27 C (mW) | at most 22 | 15.3 | 13.9 | 16.6 | 14.1 | met |
-| Tone gain from power-up, 7 GHz (dB) | at least 11 | 14.8 | 6.7 | 18.0 | 8.5 | met at typical only |
-| Bias loop phase margin (deg) | at least 45 | 64.5 | 71.9 | 64.0 | 66.9 | met |
-| Stage-2 loop phase margin (deg) | at least 45 | 60.4 | 62.8 | 59.2 | 66.9 | met |
-| Start-up (us) | at most 10 | 3.6 | 5.0 | 2.2 | 2.7 | met |
-| NF stretch at typical (dB) | at most 3 | 2.91 | | | | met (stretch) |
-| Cap-bank reach, S21 at code 0 less code 7 (dB), project row | 0.5 to 2.5 | 1.24 | 1.56 | 0.98 | 1.27 | met |
+| S21, lowest from 6 to 8 GHz (dB) | at least 11 | 6.61 | 1.24 | 9.03 | 3.21 | missed, pending |
+| NF at 7 GHz (dB) | at most 4.5 | 3.98 | 6.16 | 3.43 | 4.77 | missed at the slow corners, pending |
+| S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -9.04 | -8.06 | -9.40 | -8.10 | met |
+| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -22.53 | | | | missed, pending |
+| Stability factor mu, 1 to 20 GHz | above 1 | 1.31 | 1.49 | 1.23 | 1.34 | met |
+| Stage-1 current after trim, 10 samples each (%) | within 4 | -1.6 to 1.8 over typical, slow_hot and fast_cold | | | | met |
+| Power at 1.2 V and 27 C (mW) | at most 22 | 9.77 | 9.00 | 10.65 | 9.16 | met |
+| Tone gain from power-up, 7 GHz (dB) | at least 11 | 10.26 | 4.97 | 12.66 | 6.93 | missed but fast_cold, pending |
+| Bias loop phase margin (deg) | at least 45 | 50.9 | 62.0 | 50.7 | 55.1 | met |
+| Stage-2 loop phase margin (deg) | at least 45 | 62.4 | 66.7 | 60.1 | 70.4 | met |
+| Start-up (us) | at most 10 | 2.97 | 4.37 | 1.93 | 2.31 | met |
+| NF stretch at typical (dB) | at most 3 | 3.98 | | | | missed (stretch, gates nothing) |
+| Cap-bank reach, S21 at code 0 less code 7 (dB), project row | 0.5 to 2.5 | 0.63 | 0.75 | 0.53 | 0.59 | met |
+| mu from 0.1 to 1 GHz, project row | above 1 | 1.025 | 1.029 | 1.020 | 1.023 | met |
 
-S21 at 7 GHz is 14.8 dB at typical. The corners are the specification's: typical (tt, 1.2 V,
-27 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, 0 C) and slow_cold (ss, 1.08 V, 0 C),
-and the power and trim rows are taken at 27 C and 1.2 V on each corner's process. The model,
-trim-register and flow rows have no bench yet.
+The corners are the specification's: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C),
+fast_cold (ff, 1.32 V, 0 C) and slow_cold (ss, 1.08 V, 0 C), and the power and trim rows are
+taken at 27 C and 1.2 V on each corner's process. The model, trim-register and flow rows have
+no bench yet.
+
+S21 is lowest at 8 GHz at every corner. At 7 GHz it is 10.26, 4.96, 12.64 and 6.91 dB. The
+loop bench also measures the stage-1 self-bias loop (51.9 to 96.8 degrees over the corners)
+and the replica's own loop (69.9 to 87.2 degrees). The highest S21 below the band is 40.1 dB at
+0.2 GHz at typical (34.3 to 41.2 dB over the corners), where mu stays at 1.02 to 1.03.
+
+The trim puts the stage-1 current within 1.8 % of its 1.8 mA target in all 30 samples. The cap
+bank moves S11 at 7 GHz by 0.4 dB from code 0 to code 7 at the trim condition (-10.91 to
+-10.49 dB at typical, -10.21 to -9.81 dB on the ss process), and the trim picks code 0 in every
+sample, because a smaller stage-1 load always deepens the match in this design. The bank is a
+fine trim that this sizing does not need. The step row and the planted oversized unit keep it
+honest.
+
+Compression is read from a stepped tone with the gain measured after each step has settled for
+50 ns. At the power nearest -22 dBm the gain still drifts by -0.10 dB and the stage-2 output's
+mean by -65 mV between the last two windows, so the CI figure is not the settled one.
+`make compression-long`, which holds each power for 3 us, records how far it stands.
+
+What is out of reach, and why, is in the design notes on the sizing map and on the S21 attempts:
+with the cap_cmim bottom plates and a bias network that stays within the rails, a map of 4,800
+points of the whole chain (`make explore`) finds no point that meets S21 at slow_hot, and the
+drawn stage 1 costs another 1.5 to 2 dB against its schematic. The rows still missed, and every
+part not built yet, are listed in `signoff/pending`, which CI prints.
 
 ![S21, S11 and NF at typical](doc/typical.png)
 
-The plot is generated by `make plots` from the typical runs of `make typ` (schematic). Note the
-gain below 1 GHz, which reaches 47 dB at 0.3 GHz, where mu falls to 1.01. It comes from the
-cascoded stages' high output resistance and is a subject of the next sizing round.
+The plot is made by `make plots` from the typical runs of `make typ` on the extracted core.
 
-The rows not met, and every part not built yet, are listed in `signoff/pending`, which CI
-prints. The model, the trim register and its flow, the drawn core and the planted circuit
-faults are among them.
+## Layout
+
+| Block | Size (um) | Area (um2) | Its own configuration |
+|---|---|---|---|
+| lna_stage1 | 138.5 x 100.0 | 13,856 | `signoff/lna_stage1.toml`, SIGNOFF PASS |
+| lna_capbank | 35.2 x 24.5 | 863 | `signoff/lna_capbank.toml`, SIGNOFF PASS |
+| lna_bias | 141.8 x 71.8 | 10,174 | `signoff/lna_bias.toml`, SIGNOFF PASS |
+
+Each configuration of kind analog checks zero DRC errors in the kit's deck, an LVS match and
+the extraction, and holds one row on its block alone (the stage gain, the bank's reach and the
+replica's error from vdd/2 at every corner). `make core` draws the three blocks, extracts them
+with `signoff extract` and merges each device's fingers into m copies (`layout/fingers.py`),
+which simulates exactly as the fingers do at about a thirtieth of the CPU time. lna_stage2,
+lna_buffer and lna_decap are not drawn yet.
+
+![lna_stage1](doc/lna_stage1.png) ![lna_capbank](doc/lna_capbank.png) ![lna_bias](doc/lna_bias.png)
 
 ## Use
 
-The project needs the sign-off command `signoff`, ngspice 45 with the OSDI models, and the
-IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off. The last line of
+The project needs the sign-off command `signoff`, ngspice 45 with the OSDI models, the IHP
+SG13G2 PDK under `$PDK_ROOT`, and a Python with KLayout's module in `$PYTHON_EXE` for the
+kit's PCells. `signoff` is the project's sign-off. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -84,20 +128,25 @@ Other targets:
 | Target | Job |
 |---|---|
 | `make tables` | gm/ID, fT, Vdsat and gm ro tables of sg13_lv_nmos and sg13_lv_pmos into `build/tables` |
-| `make trim CORNER=slow_hot` | the production trim at 27 C and 1.2 V on that corner's process, printing both codes |
-| `make review` | the design-review runs that are no CI row |
+| `make explore` | the sizing map of the whole chain with ideal bias, about 20 minutes on three jobs |
+| `make draw` | the layouts of the drawn blocks into `build/gds` |
+| `make core` | draw, extract and merge the drawn blocks for the benches |
+| `make pictures` | the PNGs of the drawn blocks in `doc/` |
+| `make trim CORNER=ss` | the production trim at 27 C and 1.2 V on that process (tt, ss, ff) or corner's process, printing both codes and S11 at every cap code |
+| `make compression-long` | compression with each power held for 3 us, outside CI |
+| `make review` | the design-review runs that are no CI row, the crossings of `review/crossings.toml` among them |
 | `make test` | the pytest suite |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 
-`make core`, `make model` and `make datasheet` stop with an error until those parts exist.
+`make model` and `make datasheet` stop with an error until those parts exist.
 
-The Python packages are numpy, scipy, scikit-rf and matplotlib from PyPI, and pytest for the
-tests. All of them are served by the registry, so nothing stands in for another.
+The Python packages are numpy, scipy, scikit-rf, matplotlib and gdstk from PyPI, and pytest
+for the tests. All of them are served by the registry, so nothing stands in for another.
 
 ## Production trim
 
 The trim runs at 27 C and 1.2 V on the part's process. It steps the 4-bit bias code by halving
-until the stage-1 supply current (vdd1, from a transient) is nearest its target of 1.9 mA, then
+until the stage-1 supply current (vdd1, from a transient) is nearest its target of 1.8 mA, then
 steps the 3-bit cap code for the deepest S11 at 7 GHz. Both codes are then held at the corner's
 supply and temperature. Every RF bench runs this procedure itself from
 `benches/production_trim.spice`.
@@ -110,5 +159,7 @@ supply and temperature. Every RF bench runs this procedure itself from
 | `benches/` | ngspice testbenches, the tester and the trim procedure they include |
 | `closematch/` | NF and stability, tone and start-up measurements, gm/ID tables, ngspice runner |
 | `signoff/` | the locked limits, the configuration and the pending list |
+| `layout/` | the layout script of the drawn blocks, the PCell helper, the finger merge and the picture generator |
+| `review/` | the configuration of the crossings that `make review` runs |
 | `tests/` | pytest suite, its own inputs in `tests/cases/` and planted test bugs in `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes, the typical plot and the layout pictures |

@@ -43,12 +43,13 @@ trim: core
 # settle fully. No CI row: about an hour of CPU.
 compression-long: core
 	signoff sim $(CONFIG) compression_long --corner typical --out build/compression_long \
-	  --at tone_levels=4 --at tone_hold=3u --at tone_p2=-26 --at tone_p3=-24 --at tone_p4=-22
+	  --at tone_levels=5 --at tone_hold=3u --at tone_p2=-30 --at tone_p3=-26 --at tone_p4=-24 --at tone_p5=-22
 
 # Design-review runs that are no CI row: ten samples at typical and slow_cold, the
 # ff, 85 C, 1.32 V crossing on two samples, start-up behind a 100 pF port block, and the
 # crossings of review/crossings.toml with the op bench (schematic, for its device probes) and
-# the S-parameters (drawn core).
+# the S-parameters (drawn core). A missed row makes signoff sim exit non-zero, which must not
+# stop the other crossings, so only the op runs stop the loop.
 CROSSINGS := ff_hot_low ss_cold_high ss_bcs ff_wcs
 
 review: core
@@ -57,8 +58,8 @@ review: core
 	signoff sim $(CONFIG) op --schematic --corner fast_cold --at temp=85 --samples 2 --out build/review/op_ff_hot
 	signoff sim $(CONFIG) startup --corner slow_hot --at cblock=100p --out build/review/startup_100p
 	@for corner in $(CROSSINGS); do \
-	  signoff sim review/crossings.toml op --schematic --corner $$corner --out build/review/op_$$corner && \
-	  signoff sim review/crossings.toml sparam --corner $$corner --out build/review/sparam_$$corner || exit 1; \
+	  signoff sim review/crossings.toml op --schematic --corner $$corner --out build/review/op_$$corner || exit 1; \
+	  signoff sim review/crossings.toml sparam --corner $$corner --out build/review/sparam_$$corner; \
 	done
 
 # PCells are drawn by $(PYTHON_EXE), a Python with KLayout's module. Each block is then

@@ -13,8 +13,8 @@ closematch_lna input 1 dB compression at 7 GHz, trimmed, tone ramped in and step
 * microsecond, so it is never switched. A 5 ns step between powers still kicked the stage-2
 * output by 60 mV, so the ramps take 40 ns and Renv and Cenv round their corners.
 * Powers past tone_levels are not simulated. vsrc carries the trim's AC drive alone.
-.param tone_rise=50n tone_hold=100n tone_step=40n tone_levels=9
-.param tone_p1=-40 tone_p2=-35 tone_p3=-28 tone_p4=-25 tone_p5=-23 tone_p6=-21 tone_p7=-19 tone_p8=-17 tone_p9=-15
+.param tone_rise=50n tone_hold=300n tone_step=40n tone_levels=7
+.param tone_p1=-40 tone_p2=-30 tone_p3=-26 tone_p4=-24 tone_p5=-22 tone_p6=-20 tone_p7=-18 tone_p8=-16 tone_p9=-14
 .param tone_a1={sqrt(0.4 * 10^(tone_p1 / 10))} tone_a2={sqrt(0.4 * 10^(tone_p2 / 10))}
 .param tone_a3={sqrt(0.4 * 10^(tone_p3 / 10))} tone_a4={sqrt(0.4 * 10^(tone_p4 / 10))}
 .param tone_a5={sqrt(0.4 * 10^(tone_p5 / 10))} tone_a6={sqrt(0.4 * 10^(tone_p6 / 10))}
@@ -96,7 +96,7 @@ let rest_buf_s = v(xdut.xbuf.src)
 let rise = v(sched_rise)
 let hold = v(sched_hold)
 let period = v(sched_period)
-let levels = v(sched_levels)
+let levels = floor(v(sched_levels) + 0.5)
 let stop = v(sched_end)
 let powers[0] = v(sched_p1)
 let powers[1] = v(sched_p2)

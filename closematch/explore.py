@@ -1,11 +1,3 @@
-"""Sizing map of the whole chain with ideal bias (design study, no sign-off figure).
-
-Each point is simulated at typical and slow_hot. Ideal servos stand in for the bias network
-here alone: they set each stage's current, hold each input device at its Vdsat plus a margin
-through the cascode gate, and centre each output in its window. Their outputs reach the
-circuit through a 1 F capacitor to ground, so they act at DC only.
-"""
-
 import argparse
 import csv
 import itertools
@@ -74,7 +66,27 @@ def servo(name, node, expression, vdd, rails=1, decoupling=0):
     return lines + [f"Rservo_{name} servo_{name} {node} 1", f"Cservo_{name} {node} 0 1"]
 
 
+def inverter(stage, suffix, nets, names, widths, current, p, vdd, decoupling=0):
+    """A cascoded inverter whose current, input Vds and output centre are set by servos."""
+    gate_n, gate_p, x_n, x_p, out = nets
+    n1, n2, p2, p1 = names
+    lines = [f"Rbn{suffix} {gate_n} bn{suffix} 20k", f"Rbp{suffix} {gate_p} bp{suffix} 20k"]
+    lines += mos(n1, f"{x_n}_d", gate_n, "0", "0", "nmos", widths[0])
+    lines += [f"Vsn{stage} {x_n} {x_n}_d 0"]
+    lines += mos(n2, out, f"bcn{suffix}", x_n, "0", "nmos", widths[1])
+    lines += mos(p2, out, f"bcp{suffix}", x_p, x_p if p["pbody"] else "vdd", "pmos", widths[2])
+    lines += mos(p1, x_p, gate_p, "vdd", "vdd", "pmos", widths[3])
+    lines += servo(f"bn{suffix}", f"bn{suffix}", f"0.5 + 1e4 * ({current} - i(vsn{stage}))", vdd, p["rails"])
+    lines += servo(f"bp{suffix}", f"bp{suffix}", f"0.6 + 20 * (v({out}) - v(to{stage}))", vdd, p["rails"])
+    lines += servo(f"bcn{suffix}", f"bcn{suffix}", f"0.8 + 20 * (v(tn{stage}) - v({x_n}))", vdd, p["rails"], decoupling)
+    lines += servo(f"bcp{suffix}", f"bcp{suffix}", f"0.4 + 20 * (v(tp{stage}) - v({x_p}))", vdd, p["rails"], decoupling)
+    return lines
+
+
 def deck(point, process, passives, vdd, temp):
+    """The whole chain at one corner. Ideal servos stand in for the bias network here alone:
+    they set each stage's current, hold each input device at its Vdsat plus a margin through its
+    cascode gate, and centre each output in its window, at DC only."""
     p = point
     lines = [f"chain {process} {vdd} {temp}"]
     lines += spice.model_lines(process, passives)
@@ -91,31 +103,15 @@ def deck(point, process, passives, vdd, temp):
     lines += ["Cw_gate gate 0 10f"]
     lines += cap("cin", "gate", "gn", p["cin"], "gate", p["plates"])
     lines += cap("cp1", "gn", "gp", p["cp1"], "gp" if p["far"] else "gn", p["plates"])
-    lines += ["Rbn gn bn 20k", "Rbp gp bp 20k"]
-    lines += mos("mn1", "xn1", "gn", "0", "0", "nmos", p["wn1"])
-    lines += ["Vsn1 xn xn1 0"]
-    lines += mos("mn2", "o1", "bcn", "xn", "0", "nmos", p["wn2"])
-    lines += mos("mp2", "o1", "bcp", "xp", "xp" if p["pbody"] else "vdd", "pmos", p["wp2"])
-    lines += mos("mp1", "xp", "gp", "vdd", "vdd", "pmos", p["wp1"])
-    lines += servo("bn", "bn", f"0.5 + 1e4 * ({p['i1']} - i(vsn1))", vdd, p["rails"])
-    lines += servo("bp", "bp", "0.6 + 20 * (v(o1) - v(to1))", vdd, p["rails"])
-    lines += servo("bcn", "bcn", "0.8 + 20 * (v(tn1) - v(xn))", vdd, p["rails"], p["cdec"])
-    lines += servo("bcp", "bcp", "0.4 + 20 * (v(tp1) - v(xp))", vdd, p["rails"], p["cdec"])
+    lines += inverter("1", "", ("gn", "gp", "xn", "xp", "o1"), ("mn1", "mn2", "mp2", "mp1"),
+                      (p["wn1"], p["wn2"], p["wp2"], p["wp1"]), p["i1"], p, vdd, p["cdec"])
     lines += ["Cw_o1 o1 0 6f", "Xcb vdd 0 o1 c0 c1 c2 lna_capbank", "Vc0 c0 0 0", f"Vc1 c1 0 0", f"Vc2 c2 0 {vdd}"]
 
     # STAGE 2
     lines += cap("cn2", "o1", "gn2", p["cc2"], "gn2" if p["far"] else "o1", p["plates"])
     lines += cap("cp2", "o1", "gp2", p["cc2"], "gp2" if p["far"] else "o1", p["plates"])
-    lines += ["Rbn2 gn2 bn2 20k", "Rbp2 gp2 bp2 20k"]
-    lines += mos("mn21", "xn21", "gn2", "0", "0", "nmos", p["wn21"])
-    lines += ["Vsn2 x2n xn21 0"]
-    lines += mos("mn22", "o2", "bcn2", "x2n", "0", "nmos", p["wn22"])
-    lines += mos("mp22", "o2", "bcp2", "x2p", "x2p" if p["pbody"] else "vdd", "pmos", p["wp22"])
-    lines += mos("mp21", "x2p", "gp2", "vdd", "vdd", "pmos", p["wp21"])
-    lines += servo("bn2", "bn2", f"0.5 + 1e4 * ({p['i2']} - i(vsn2))", vdd, p["rails"])
-    lines += servo("bp2", "bp2", "0.6 + 20 * (v(o2) - v(to2))", vdd, p["rails"])
-    lines += servo("bcn2", "bcn2", "0.8 + 20 * (v(tn2) - v(x2n))", vdd, p["rails"])
-    lines += servo("bcp2", "bcp2", "0.4 + 20 * (v(tp2) - v(x2p))", vdd, p["rails"])
+    lines += inverter("2", "2", ("gn2", "gp2", "x2n", "x2p", "o2"), ("mn21", "mn22", "mp22", "mp21"),
+                      (p["wn21"], p["wn22"], p["wp22"], p["wp21"]), p["i2"], p, vdd)
     lines += ["Cw_o2 o2 0 6f"]
 
     # BUFFER

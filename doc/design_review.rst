@@ -221,8 +221,9 @@ the tree that carries this table, unless a row names another run.
        sparse PMOS mirror and an iref sink. The PMOS cascodes sit in wells tied to their sources.
        Partly fixed: with the cascodes' Vgs at 0.7 to 0.78 V the NMOS cascode gate still sits
        within 70 mV of vdd at slow_hot, where the feed runs short.
-     - ``signoff sim ... op --schematic``, slow_hot: stage-1 Mn1 and Mp1 at -0.016 and -0.079 V
-       from Vdsat, stage-2 inputs at +0.019 and -0.092 V. S21 at slow_hot is 1.24 dB on the
+     - op bench on the schematic (``make review``), slow_hot: stage-1 Mn1 and Mp1 at -0.006
+       and -0.063 V from Vdsat, stage-2 inputs at +0.019 and -0.092 V, the cascodes at +0.059 and
+       +0.004 V (stage 1). S21 at slow_hot is 1.24 dB on the
        extracted core, and the S21 row is pending (design notes on the sizing map and the S21
        attempts).
    * - 14
@@ -326,3 +327,38 @@ the tree that carries this table, unless a row names another run.
      - The target maps tt, ss and ff to typical, slow_hot and fast_cold, since the trim runs at
        27 C and 1.2 V on the named process.
      - ``make trim CORNER=ss`` runs at slow_hot.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings that no corner of the lock
+holds (``make review``: the op bench on the schematic for its device probes, the S-parameters on
+the extracted core). The corners are written out in ``review/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Crossing
+     - Operating point (schematic)
+     - S-parameters (extracted core) and outcome
+   * - ff, 1.08 V, 85 C, bcs passives
+     - Stage-1 inputs +0.060 and +0.035 V from Vdsat, cascodes -0.016 and -0.103 V.
+     - S21 4.07 dB, S11 -9.34 dB, mu 1.51, mu below the band 1.018. Works; S21 as at the slow
+       corners.
+   * - ss, 1.32 V, 0 C, wcs passives
+     - Every stage-1 device at or above Vdsat but Mp2 (-0.004 V).
+     - S21 8.13 dB, S11 -9.01 dB, mu 1.18, 1.035. Works.
+   * - ss, 1.2 V, 27 C, bcs passives
+     - Every stage-1 device above Vdsat.
+     - S21 5.57 dB, S11 -8.92 dB, mu 1.31, 1.023. Works.
+   * - ff, 1.2 V, 27 C, wcs passives
+     - Stage-1 cascodes -0.027 and -0.112 V from Vdsat.
+     - S21 7.22 dB, S11 -9.27 dB, mu 1.34, 1.025. Works.
+   * - ff, 1.32 V, 85 C (two samples)
+     - The replica sits 29 to 31 mV above vdd/2, the stage-1 output at 0.71 V.
+     - startup reads 11 us: the replica never enters the 20 mV window of the check. Listed in
+       the pending list; the error amplifier needs more gain for this crossing.
+
+Over the ten samples at typical and at slow_cold the stage-1 output rests between 0.51 and
+0.64 V, the stage-2 output between 0.56 and 0.59 V, and the replica within 12 mV of vdd/2. Start-up behind a 100 pF port block at slow_hot takes 4.37 us.

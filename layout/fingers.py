@@ -1,18 +1,3 @@
-"""Merge the fingers of a Magic extraction into one device each, for simulation speed.
-
-Magic writes every finger of a kit MOS as a device of its own, so the drawn core has about a
-thousand PSP instances and a transient runs some thirty times slower than on the schematic.
-Fingers in parallel (same model, width, length, gate and bulk, and the same two channel nets in
-either order) become one finger with m set to their count, carrying their mean junction areas
-and perimeters on the side each belongs to. Every other line is kept as written.
-
-The fingers are merged with m rather than ng, because the kit's PSP cards give a device of n
-fingers (ng) about a quarter less gate capacitance at 7 GHz than n separate fingers, while m
-copies simulate exactly as the separate fingers do. The kit's mismatch scales the threshold and
-mobility draws with m, but not the width and length draws, which m copies share, so a merged
-device carries more width and length mismatch than its fingers would.
-"""
-
 import argparse
 import re
 import sys
@@ -47,6 +32,20 @@ def logical_lines(text):
 
 
 def merge(text, source="netlist"):
+    """Merge the fingers of a Magic extraction into one device each, for simulation speed.
+
+    Magic writes every finger of a kit MOS as a device of its own, so the drawn core has about a
+    thousand PSP instances and a transient runs some thirty times slower than on the schematic.
+    Fingers in parallel (same model, width, length, gate and bulk, and the same two channel nets in
+    either order) become one finger with m set to their count, carrying their mean junction areas
+    and perimeters on the side each belongs to. Every other line is kept as written.
+
+    The fingers are merged with m rather than ng, because the kit's PSP cards give a device of n
+    fingers (ng) about a quarter less gate capacitance at 7 GHz than n separate fingers, while m
+    copies simulate exactly as the separate fingers do. The kit's mismatch scales the threshold and
+    mobility draws with m, but not the width and length draws, which m copies share, so a merged
+    device carries more width and length mismatch than its fingers would.
+    """
     out, groups = [], OrderedDict()
     slot = None
     for number_, line in enumerate(logical_lines(text), 1):

@@ -36,3 +36,26 @@ be some tenths of a dB from the settled one, and the long run is what measures t
 
 The compression check refuses a run whose second power is already 0.25 dB below the first,
 so the second power sits at -35 dBm.
+
+## The long run and the 300 ns holds
+
+`make compression-long` held -40, -26, -24 and -22 dBm for 3 us each (typical, with stage 1,
+the cap bank and the bias generator extracted, on the circuits before the trim target moved
+from 1.9 to 1.8 mA and before the vcp and vcn wiring of the bias block was cut). Its post script
+refused the run, because -26 dBm was already 0.33 dB below -40 dBm and the check needs a
+small-signal second power, so the gains below were read from its waveform with
+`closematch.tone.hold_figures` over 100 ns windows ending at the times given.
+
+| Power | Gain 0.2 us into the hold | 0.5 us | 1.0 us | 3.0 us |
+|---|---|---|---|---|
+| -40 dBm | 10.671 dB | 10.667 dB | 10.667 dB | 10.667 dB |
+| -26 dBm | 10.379 dB | 10.335 dB | 10.335 dB | 10.336 dB |
+| -24 dBm | 10.173 dB | 10.150 dB | 10.147 dB | 10.148 dB |
+| -22 dBm | 9.894 dB | 9.874 dB | 9.868 dB | 9.870 dB |
+
+Settled, the gain at -22 dBm is 0.80 dB below the small-signal gain, so the input P1dB of that
+circuit lies above -22 dBm. The same circuit read -22.51 dBm with 100 ns holds, because the
+gain had not recovered from each step. After a step the gain comes within 0.03 dB of its
+settled value in about 200 ns, so the CI bench now holds each power for 300 ns, reads the last
+150 ns, and steps through -40, -30, -26, -24, -22, -20 and -18 dBm. The long run's second
+power is now -30 dBm.

@@ -11,7 +11,9 @@ closematch_lna input 1 dB compression at 7 GHz, trimmed, tone ramped in and step
 * powers, each held for tone_hold with a ramp of tone_step between them. A tone switched on
 * at once steps the stage-1 output, which stage 2's gain below the band carries for about a
 * microsecond, so it is never switched. A 5 ns step between powers still kicked the stage-2
-* output by 60 mV, so the ramps take 40 ns and Renv and Cenv round their corners.
+* output by 60 mV, so the ramps take 40 ns and Renv and Cenv round their corners. The gain
+* comes within 0.03 dB of its settled value about 200 ns after a step, so each power is held
+* 300 ns and the post script reads its last quarter.
 * Powers past tone_levels are not simulated. vsrc carries the trim's AC drive alone.
 .param tone_rise=50n tone_hold=300n tone_step=40n tone_levels=7
 .param tone_p1=-40 tone_p2=-30 tone_p3=-26 tone_p4=-24 tone_p5=-22 tone_p6=-20 tone_p7=-18 tone_p8=-16 tone_p9=-14

@@ -132,10 +132,11 @@ def read_schedule(path):
 
 
 def hold_figures(time, signals, frequency, start, stop):
-    """Gain and stage-output means over the last two half-holds, and their drift from the
-    first half to the second."""
+    """Gain and stage-output means over the last two quarters of a hold, and their drift from
+    the third quarter to the fourth. The first half is left out, because it still carries the
+    dip that the step of power leaves in the gain."""
     source, output, first, second = signals
-    cycles = int((stop - start) / 2 * frequency)
+    cycles = int((stop - start) / 4 * frequency)
     middle = stop - cycles / frequency
     early, late = {}, {}
     for window, end in ((early, middle), (late, stop)):

@@ -247,11 +247,10 @@ the tree that carries this table, unless a row names another run.
      - Compression was read from a switch-on transient (-28.2 dBm) while the settled
        continuous-wave figure was -24.3 dBm.
      - serious
-     - A stepped tone ramped in over 50 ns and 40 ns steps, gain read over the last 50 ns of each
-       100 ns hold, drift of gain and stage-output means printed.
-     - compression at typical: -22.53 dBm, drift -0.10 dB, o1 +8.8 mV, o2 -65 mV at the power
-       nearest -22 dBm. The ip1db row is pending. ``make compression-long`` records the settled
-       figure.
+     - A stepped tone ramped in over 50 ns and 40 ns steps, gain read over the last quarter of
+       each 300 ns hold, drift of gain and stage-output means from the quarter before printed.
+     - compression at typical: -20.47 dBm, drift -0.01 dB, o1 +1.3 mV, o2 +13 mV at the power
+       nearest the compression point; met. ``make compression-long`` holds each power 3 us.
    * - 17
      - 47 to 50 dB of gain at 0.3 GHz and mu of 1.008 to 1.012 below 1 GHz.
      - serious
@@ -298,8 +297,9 @@ the tree that carries this table, unless a row names another run.
      - Holding 11 dB at 8 GHz at slow_hot puts about 16 dB at 7 GHz at typical, which stage 2
        cannot swing at -22 dBm.
      - serious
-     - Held. The present gain is lower (10.3 dB at 7 GHz), so compression comes near the row.
-     - compression at typical: -22.53 dBm with 10.13 dB of small-signal gain. Pending.
+     - Held. The present gain is lower (10.3 dB at 7 GHz), which is what lets compression meet
+       its row while S21 misses its own.
+     - compression at typical: -20.47 dBm with 10.15 dB of small-signal gain, met.
    * - 24
      - With half-width cascodes the PMOS cascode keeps only 16 mV at ss, 1.08 V, 85 C.
      - moderate
@@ -308,10 +308,10 @@ the tree that carries this table, unless a row names another run.
    * - 25
      - Reading a settled gain needs microseconds of 2 ps steps, hours for twelve powers.
      - moderate
-     - CI reads the gain after 100 ns holds at a 5 ps trap step and prints the drift; the long
-       run holds 3 us.
-     - compression takes about 6 minutes of one core at typical, and the whole sign-off run
-       about 7 minutes on eight cores.
+     - CI reads the gain in the last quarter of 300 ns holds at a 5 ps trap step and prints the
+       drift; the long run holds 3 us.
+     - compression takes about 10.5 minutes of one core at typical; the time of the whole CI
+       run is printed by it.
    * - 26
      - The plan's density rule fails; dense devices with the cascodes in triode met every row
        under ideal bias and ideal capacitors, 10.1 to 10.4 dB at slow_hot with the plates.

@@ -83,7 +83,7 @@ def test_command_gain(tmp_path, capsys):
 
 
 # STEPPED TONE
-# Holds of 3 ns, each judged over two windows of 10 periods that end at the hold's end. The
+# Holds of 3 ns, each judged over two windows of 5 periods that end at the hold's end. The
 # output gain and the stage-output means step at the boundary between the windows by the
 # drift given for that power.
 
@@ -100,7 +100,7 @@ def stepped(powers, gains, drifts, seed=5):
     for power in powers:
         schedule.append((power, start, start + HOLD))
         start += HOLD + RAMP
-    cycles = int(HOLD / 2 * FREQUENCY)
+    cycles = int(HOLD / 4 * FREQUENCY)
     boundaries = [stop - cycles / FREQUENCY for _, _, stop in schedule]
     rng = np.random.default_rng(seed)
     steps = rng.uniform(0.5e-12, 2e-12, size=int(start / 1.25e-12) + 100)

@@ -46,7 +46,7 @@ specification's.
 | S21, lowest from 6 to 8 GHz (dB) | at least 11 | 6.61 | 1.24 | 9.03 | 3.21 | missed, pending |
 | NF at 7 GHz (dB) | at most 4.5 | 3.98 | 6.16 | 3.43 | 4.77 | missed at the slow corners, pending |
 | S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -9.04 | -8.06 | -9.40 | -8.10 | met |
-| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -22.53 | | | | missed, pending |
+| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -20.47 | | | | met |
 | Stability factor mu, 1 to 20 GHz | above 1 | 1.31 | 1.49 | 1.23 | 1.34 | met |
 | Stage-1 current after trim, 10 samples each (%) | within 4 | -1.6 to 1.8 over typical, slow_hot and fast_cold | | | | met |
 | Power at 1.2 V and 27 C (mW) | at most 22 | 9.77 | 9.00 | 10.65 | 9.16 | met |
@@ -75,10 +75,11 @@ sample, because a smaller stage-1 load always deepens the match in this design. 
 fine trim that this sizing does not need. The step row and the planted oversized unit keep it
 honest.
 
-Compression is read from a stepped tone with the gain measured after each step has settled for
-50 ns. At the power nearest -22 dBm the gain still drifts by -0.10 dB and the stage-2 output's
-mean by -65 mV between the last two windows, so the CI figure is not the settled one.
-`make compression-long`, which holds each power for 3 us, records how far it stands.
+Compression is read from a stepped tone: each power is held for 300 ns and the gain is read over
+the last 75 ns. At the power nearest the compression point the gain moves by -0.01 dB and the
+stage-2 output's mean by 13 mV between the last two 75 ns windows. One 3 us hold of each power
+(`make compression-long`) on an earlier state of this sizing showed the gain within 0.03 dB of
+its settled value 200 ns after a step (design note on compression from a stepped tone).
 
 What is out of reach, and why, is in the design notes on the sizing map and on the S21 attempts:
 with the cap_cmim bottom plates and a bias network that stays within the rails, a map of 4,800

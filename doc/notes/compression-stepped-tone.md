@@ -56,6 +56,10 @@ small-signal second power, so the gains below were read from its waveform with
 Settled, the gain at -22 dBm is 0.80 dB below the small-signal gain, so the input P1dB of that
 circuit lies above -22 dBm. The same circuit read -22.51 dBm with 100 ns holds, because the
 gain had not recovered from each step. After a step the gain comes within 0.03 dB of its
-settled value in about 200 ns, so the CI bench now holds each power for 300 ns, reads the last
-150 ns, and steps through -40, -30, -26, -24, -22, -20 and -18 dBm. The long run's second
+settled value in about 200 ns, so the CI bench now holds each power for 300 ns and steps
+through -40, -30, -26, -24, -22, -20 and -18 dBm. The gain is read over the last quarter of
+each hold and its drift taken from the quarter before, because the first half still carries the
+dip of the step: over the two halves the drift read 0.14 to 0.41 dB, over the last two quarters
+-0.02 to 0.01 dB. The bench then gives -20.47 dBm at typical on the extracted core, in 630 s
+(`signoff sim signoff/closematch_lna.toml compression --corner typical`). The long run's second
 power is now -30 dBm.

@@ -21,9 +21,6 @@ plots: typ
 	  build/signoff/closematch_lna.sim.noise/spec/noise/typical/noise.txt --out doc/typical.png \
 	  --title "typical, stage 1, cap bank and bias extracted"
 
-# The trim runs at 27 C and 1.2 V, so CORNER may also name the process alone.
-TRIM_CORNER = $(patsubst tt,typical,$(patsubst ss,slow_hot,$(patsubst ff,fast_cold,$(CORNER))))
-
 # Sizing map of the whole chain with ideal bias: the plan's point without and with the
 # bottom plates and with the bias held within the rails, then three random maps.
 explore:
@@ -35,6 +32,9 @@ explore:
 	$(PYTHON) -m closematch.explore --plan random --ranges small --seed 2 --count 80 --jobs 3
 	$(PYTHON) -m closematch.explore --plan random --ranges cascode --seed 3 --count 100 --jobs 3
 	$(PYTHON) -m closematch.explore --summary build/explore/large_1 build/explore/small_2 build/explore/cascode_3
+
+# The trim runs at 27 C and 1.2 V, so CORNER may also name the process alone.
+TRIM_CORNER = $(patsubst tt,typical,$(patsubst ss,slow_hot,$(patsubst ff,fast_cold,$(CORNER))))
 
 trim: core
 	signoff sim $(CONFIG) trim --corner $(TRIM_CORNER) --samples 0

@@ -59,12 +59,16 @@ corners is out of reach of this topology, and so are S11 and NF there together w
 
 ## The point chosen
 
-The first circuit's stage 1 kept its input pair (64 um NMOS and PMOS at 1.9 mA), with the levers
-above: cascodes of 3/4 and 9/8 of the input devices, the PMOS one in its own well, a 2 pF input
-block and 1 pF PMOS coupling, undecoupled cascode gates, Lg of 2.1 nH, stage-2 NMOS input and
-cascode 32 and 48 um, and a 70 um buffer at 4 mA. The transistor sweeps behind it are in the
-design note on the S21 attempts. Among the candidates, this one meets the most of the twelve
-S21, S11 and NF items over the four corners on the schematic (eight, against four for the same
-circuit with its cascode gates decoupled): S11 everywhere, NF at typical, fast_cold and
-slow_cold, and S21 at fast_cold only. It draws about 10 mW, half the power limit, because more
-current in stage 2 or the buffer loaded the stage before it and lost gain.
+The first circuit's stage 1 kept its input pair (64 um NMOS and PMOS), with the levers above:
+cascodes of 3/4 and 9/8 of the input devices, the PMOS one in its own well, a 2 pF input block
+and 1 pF PMOS coupling, undecoupled cascode gates, Lg of 2.1 nH, stage-2 NMOS input and cascode
+of 32 and 48 um, and a 70 um buffer at 4 mA. The trim target went from 1.9 to 1.8 mA, which
+deepens S11 at the slow corners by 0.15 dB for 0.4 dB of S21. The transistor sweeps behind these
+choices are in the design note on the S21 attempts.
+
+Of the twelve S21, S11 and NF items over the four corners, this point meets six on the extracted
+core (S11 everywhere, NF at typical and fast_cold), and it meets the compression row. On the
+schematic, before the layouts and with a 2.0 nH gate inductor, leaving the cascode gates
+undecoupled met eight of the twelve against four with the gates decoupled. It draws about 10 mW, under half the
+power limit, because more current in stage 2 or the buffer loaded the stage before it and lost
+gain. The figures of every row are in the README.

@@ -5,6 +5,7 @@ closematch_lna loop gains of the bias error amplifier, the stage self-bias loops
 * a low-impedance side (the error amplifier's output, a stage or replica output) and a
 * high-impedance one (NMOS gates, 430 to 530 kohm resistors), where the injection reads the
 * loop gain as -v(driving side) / v(port side).
+* The wiring below is a copy of the parent's, which tests/test_netlists.py holds to it.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ

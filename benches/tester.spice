@@ -5,25 +5,9 @@
 .param vcode={vdd} preset=1 tload=1n tramp=1u cblock=20p
 .param bit0=0 bit1=0 bit2=0 bit3=1 cbit0=0 cbit1=0 cbit2=1  $ reset codes, bias 8 and cap 4
 
-* SUPPLIES
-* vramp adds nothing while preset is 1. With preset 0 the supplies rise from zero over tramp.
-vdd vdd_tester vddramp {vdd}
-vdd1 vdd1_tester vdd1ramp {vdd}
-vramp vddramp 0 pwl(0 {-vdd*(1-preset)} {tramp} 0)
-vramp1 vdd1ramp 0 pwl(0 {-vdd*(1-preset)} {tramp} 0)
+.include supply.spice
 
-* BOND WIRES AND PADS
-* The macro's supply pins vdd and vdd1 sit behind these. A bench compares with an ideal
-* supply by setting lbond and rbond near zero.
-.param lbond=1n rbond=0.2
-Lbond vdd_tester vdd_pad {lbond}
-Rbond vdd_pad vdd {rbond}
-Lbond1 vdd1_tester vdd1_pad {lbond}
-Rbond1 vdd1_pad vdd1 {rbond}
-
-* REFERENCE AND CODES
-Iref vdd_tester iref 20u
-Rref iref 0 10meg  $ tester source impedance
+* CODES
 vb0 b0s 0 pwl(0 {bit0*vcode*preset} {tload} {bit0*vcode*preset} {tload+0.2n} {bit0*vcode})
 vb1 b1s 0 pwl(0 {bit1*vcode*preset} {tload} {bit1*vcode*preset} {tload+0.2n} {bit1*vcode})
 vb2 b2s 0 pwl(0 {bit2*vcode*preset} {tload} {bit2*vcode*preset} {tload+0.2n} {bit2*vcode})

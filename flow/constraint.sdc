@@ -1,0 +1,16 @@
+current_design lna_ctrl
+
+set clk_period 20.0
+set io_delay 4.0
+
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_input_delay $io_delay -clock clk [all_inputs -no_clocks]
+set_output_delay $io_delay -clock clk [all_outputs]
+set_load 0.02 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

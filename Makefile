@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/closematch_lna.toml
 CORNER ?= typical
 
-.PHONY: all tables typ plots explore trim compression-long review draw core pictures model datasheet test signoff check clean
+.PHONY: all tables typ plots explore trim compression-long review draw core pictures model spread datasheet test signoff check clean ctrl top
 
 all: tables typ
 
@@ -81,18 +81,36 @@ pictures: core
 	$(PYTHON_EXE) layout/picture.py build/gds/lna_stage1.gds doc/lna_stage1.png
 	$(PYTHON_EXE) layout/picture.py build/gds/lna_bias.gds doc/lna_bias.png
 
-model:
-	@echo "make model: the two-port model is not built yet (listed in signoff/pending)" >&2
-	@exit 1
+ctrl:
+	$(PYTHON) -m closematch.flow synth --out build/lna_ctrl
+
+# The synthesised lna_ctrl as a subcircuit of the kit's cell SPICE, for the macro top
+top: ctrl
+	$(PYTHON) -m closematch.netlist build/lna_ctrl/lna_ctrl.v --out build/lna_ctrl/lna_ctrl.spice
+
+# The two-port model against the whole amplifier at one corner (typical, slow_hot, fast_cold
+# or slow_cold). Its record is build/model/CORNER/spec/model/CORNER/model.json.
+model: core
+	signoff sim $(CONFIG) model -j 1 --corner $(CORNER) --out build/model/$(CORNER)
+
+# The model's spread of NF and S11 at 7 GHz over 20 trimmed mismatch samples at typical, with
+# the whole amplifier run on the same seeds, into a committed record. No CI row, about 9 minutes
+# of CPU on two jobs.
+SPREAD_SAMPLES := 20
+
+spread: core
+	signoff sim $(CONFIG) model -j 2 --corner typical --samples $(SPREAD_SAMPLES) --out build/spread
+	$(PYTHON) -m closematch.model spread build/spread --samples $(SPREAD_SAMPLES) \
+	  --record doc/records/model_spread.json \
+	  --command "signoff sim $(CONFIG) model -j 2 --corner typical --samples $(SPREAD_SAMPLES)"
 
 datasheet:
-	@echo "make datasheet: the datasheet is not built yet (listed in signoff/pending)" >&2
-	@exit 1
+	$(PYTHON) -m closematch.datasheet $(if $(DRAFT),--draft)
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: core
+signoff: core top
 	@echo "Pending (signoff/pending):"; cat signoff/pending
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

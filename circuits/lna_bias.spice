@@ -42,7 +42,7 @@ XMq4 xpq midr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=8  $ 1/16 of Mp1
 * either loop.
 Xr1r senser midr vss rhigh w=0.5u l=134u
 Xcmidr midr vss cap_cmim w=2u l=2u  $ 6 fF, keeps the replica pole above the loop crossover
-XMshr midr vlsr vss vss sg13_lv_nmos w=0.75u l=10u ng=1
+XMshr midr vlsr vss vss sg13_lv_nmos w=0.5u l=10u ng=1  $ as XMsh in stage 1
 XMpur midr vss vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1
 
 * ERROR AMPLIFIER

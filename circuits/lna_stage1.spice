@@ -30,7 +30,7 @@ XMp2b out vcp xp xp sg13_lv_pmos w=36u l=0.13u ng=72
 * Xr1 starts at sense, which the parent ties to out, so a bench can open this loop.
 Xr1 sense mid vss rhigh w=0.5u l=134u  $ 430 kohm, 1.7 us with Xcmid
 Xcmid mid vss cap_cmim w=36u l=36u  $ 2 pF
-XMsh mid vls vss vss sg13_lv_nmos w=0.75u l=10u ng=1  $ level-shift sink, copy of the replica's, keeps vls low in the amplifier's range
+XMsh mid vls vss vss sg13_lv_nmos w=0.5u l=10u ng=1  $ level-shift sink, copy of the replica's, narrow so that vls sits above the error amplifier's low limit at ff and 85 C
 XMpu mid vss vdd1 vdd1 sg13_lv_pmos w=0.3u l=10u ng=1  $ 1 uA pull-up, lets the shift go negative
 
 .ends lna_stage1

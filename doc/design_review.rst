@@ -73,14 +73,16 @@ CI rows are made by ``make review`` and were run once for these tables.
        both stage outputs within 20 mV of their operating point and within 0.1 V of vdd/2,
        from vbn (with the stage-2 filter nodes) at 0 and at vdd. An unsettled run counts as
        its own length.
-     - startup at every corner: 2.2 to 5.0 us. The swapped-input fault is not written yet
-       (pending).
+     - startup at every corner: 2.2 to 5.0 us on the first circuit. The swapped-input fault
+       (fault_bias_swap) now fails it in the faults check.
    * - 8
      - A 2.2 us function transient at 1 ps is hours per corner.
      - serious
      - Settling at a 1 ns step, 25 cycles of the tone at 2 ps.
      - function at every corner within the whole ``signoff run``, whose spec check took
-       117 s on eight cores.
+       117 s on eight cores. The present function bench powers up the macro top with lna_ctrl
+       in the kit's cells and shifts the codes in, and takes about 3.5 minutes of one core
+       at typical (``signoff sim`` on the extracted core).
    * - 9
      - A single feedback resistor in stage 2 turns the match negative near 1 GHz.
      - moderate
@@ -103,7 +105,11 @@ CI rows are made by ``make review`` and were run once for these tables.
      - A cap-bank fault moves model and transistors alike.
      - moderate
      - Caught by the s11 row and a project row on the model's S11.
-     - Not built yet. The fault and the rows are pending.
+     - The project row model_s11 holds the model's S11 at 7 GHz at every corner (-9.29 to
+       -11.81 dB). One run on a copy with the planted unit (fault_capbank_unit) moved it from
+       -11.01 to -10.48 dB at typical and the transistors' S11 from -10.95 to -10.43 dB, both
+       inside the limit, so neither row catches this fault. The project row on the bank's
+       step does (design note on the two-port model).
    * - S1
      - Self-biased outputs sit one Vgs from a rail, so both stages lose headroom at
        slow_cold.
@@ -356,9 +362,12 @@ the extracted core). The corners are written out in ``review/crossings.toml``.
      - Stage-1 cascodes -0.027 and -0.112 V from Vdsat.
      - S21 7.22 dB, S11 -9.27 dB, mu 1.34, 1.025. Works.
    * - ff, 1.32 V, 85 C (two samples)
-     - The replica sits 29 to 31 mV above vdd/2, the stage-1 output at 0.71 V.
-     - startup reads 11 us: the replica never enters the 20 mV window of the check. Listed in
-       the pending list; the error amplifier needs more gain for this crossing.
+     - The replica sat 29 to 31 mV above vdd/2, the stage-1 output at 0.71 V, with the error
+       amplifier's output device in triode. With the narrower level-shift sinks the replica
+       sits 14.8 mV above vdd/2 (nominal sample).
+     - startup read 11 us: the replica never entered the 20 mV window of the check. Mended by
+       the narrower sinks (design note on the replica window at ff and 85 C): 1.52 us on the
+       extracted core (``signoff sim startup --corner fast_cold --at temp=85``).
 
 Over the ten samples at typical and at slow_cold the stage-1 output rests between 0.51 and
 0.64 V, the stage-2 output between 0.56 and 0.59 V, and the replica within 12 mV of vdd/2. Start-up behind a 100 pF port block at slow_hot takes 4.37 us.

@@ -384,7 +384,7 @@ def lna_stage1():
     n2 = pcell("nmos", w="24u", l="0.13u", ng="48")
     p2 = pcell("pmos", w="36u", l="0.13u", ng="72")
     p1 = pcell("pmos", w="32u", l="0.13u", ng="64")
-    shift = pcell("nmos", w="0.75u", l="10u", ng="1")
+    shift = pcell("nmos", w="0.5u", l="10u", ng="1")
     pullup = pcell("pmos", w="0.3u", l="10u", ng="1")
 
     def halves(device):
@@ -486,7 +486,8 @@ def lna_stage1():
     place(cell, shift, side_x + 0.5, y_n1)
     rect(cell, "Metal1", side_x + 0.5 + sh_source[0][0], vss_y, side_x + 0.5 + sh_source[1][0], y_n1 + sh_source[1][1])
     mid_x = side_x + 0.5 + (sh_drain[0][0] + sh_drain[1][0]) / 2
-    via(cell, "Metal1", "Metal3", mid_x, y_n1 + (sh_drain[0][1] + sh_drain[1][1]) / 2, columns=2, rows=2)
+    sh_drain_y = y_n1 + (sh_drain[0][1] + sh_drain[1][1]) / 2
+    via(cell, "Metal1", "Metal3", mid_x, sh_drain_y, columns=2, rows=2)
     vls_y = y_n1 + side_activ[3] + 0.45
     rect(cell, "GatPoly", side_gate - 0.15, y_n1 + side_activ[3], side_gate + 0.15, vls_y + 0.15)
     via(cell, "GatPoly", "Metal1", side_gate, vls_y)
@@ -504,7 +505,7 @@ def lna_stage1():
     rect(cell, "Metal1", side_gate - 0.2, pu_gate_y - 0.2, side_gate + 0.2, pu_gate_y + 0.2)
     via(cell, "Metal1", "Metal5", side_gate, pu_gate_y, columns=2, rows=2)
     mid_y = vdd_tap + 0.4
-    wire(cell, "Metal3", [(mid_x, y_n1 + 0.375), (mid_x, mid_y)], 0.4)
+    wire(cell, "Metal3", [(mid_x, sh_drain_y), (mid_x, mid_y)], 0.4)
     via(cell, "Metal3", "TopMetal1", mid_x, mid_y, columns=2, rows=2)
 
     # CAPACITORS
@@ -992,7 +993,7 @@ def lna_bias():
                 below="outr")
     replica_n = mos("nmos", 3, 0.13, "outr", "vcn", "xq", 6)  # XMq2
     nmos_row = [
-        mos("nmos", 0.75, 10, "midr", "vlsr", "vss", 1),
+        mos("nmos", 0.5, 10, "midr", "vlsr", "vss", 1),
         mos("nmos", 0.5, 0.3, "vbs", "vbs", "vss", 1),
         mos("nmos", 0.6, 0.13, "vbg", "vbg", "yf_2", 1),
         mos("nmos", 0.5, 0.13, "vcn2", "vcn2", "yn_2", 1),

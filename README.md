@@ -11,8 +11,9 @@ part of the input impedance, and a gate inductor resonates the input capacitance
 source-degeneration inductor. The stage-1 cascode gates are left undecoupled, so that they move
 with the output through Cgd and add to that real part. A second cascoded inverter and an NMOS
 follower into 50 ohm follow. A replica of stage 1 with a 4-bit current trim sets the stage-1
-current, and a 3-bit cap_cmim bank on the stage-1 load trims the match. The macro carries its
-own damped decoupling of both supplies, which reach it through bond wires.
+current, and a 3-bit cap_cmim bank on the stage-1 load trims the match. Both codes are held by
+lna_ctrl, a serial trim register in the kit's standard cells. The macro carries its own damped
+decoupling of both supplies, which reach it through bond wires.
 
 ```
             Lg 2.1 nH, Q 10
@@ -23,13 +24,17 @@ own damped decoupling of both supplies, which reach it through bond wires.
                                lna_capbank <-- c[2:0]
  iref o---> lna_bias: trim DAC, stage-1 replica and error amplifier,
             cascode and follower bias                     <-- b[3:0]
+ clk, rst_n, sdi, load o---> lna_ctrl: trim register ---> b[3:0], c[2:0], sdo
  vdd, vdd1 ---> lna_decap: 22 pF on each rail, 59 pF behind 6.5 ohm
 ```
 
 The circuits are hand-written SPICE under `circuits/`, one block a file, and the testbenches
-are plain ngspice decks under `benches/`. lna_stage1, lna_capbank and lna_bias are drawn from
-the kit's PCells by `layout/core.py`. The scripts, the noise-figure and stability code, the
-tone analysis and the sizing map are the Python package `closematch`.
+are plain ngspice decks under `benches/`. `circuits/closematch_lna.spice` is the macro top, which
+joins the amplifier `lna_analog` to the synthesised lna_ctrl netlist. lna_ctrl is SystemVerilog
+in `rtl/`, and `flow/` runs it through the kit's stock OpenROAD flow. lna_stage1, lna_capbank and
+lna_bias are drawn from the kit's PCells by `layout/core.py`. The scripts, the noise-figure and
+stability code, the tone analysis, the two-port model, the sizing map and the datasheet generator
+are the Python package `closematch`.
 
 ## Results
 
@@ -50,18 +55,26 @@ specification's.
 | Stability factor mu, 1 to 20 GHz | above 1 | 1.31 | 1.49 | 1.23 | 1.34 | met |
 | Stage-1 current after trim, 10 samples each (%) | within 4 | -1.6 to 1.8 over typical, slow_hot and fast_cold | | | | met |
 | Power at 1.2 V and 27 C (mW) | at most 22 | 9.77 | 9.00 | 10.65 | 9.16 | met |
-| Tone gain from power-up, 7 GHz (dB) | at least 11 | 10.26 | 4.97 | 12.66 | 6.93 | missed but fast_cold, pending |
+| Tone gain of the macro top from power-up, codes loaded through lna_ctrl, 7 GHz (dB) | at least 11 | 10.26 | 4.98 | 12.66 | 6.93 | missed but fast_cold, pending |
 | Bias loop phase margin (deg) | at least 45 | 50.9 | 62.0 | 50.7 | 55.1 | met |
 | Stage-2 loop phase margin (deg) | at least 45 | 62.4 | 66.7 | 60.1 | 70.4 | met |
 | Start-up (us) | at most 10 | 2.97 | 4.37 | 1.93 | 2.31 | met |
+| Model S21 less transistor S21 at 7 GHz (dB) | within 1 | -0.05 | -0.02 | -0.07 | -0.03 | met |
+| lna_ctrl testbench failures (Icarus) | 0 | 0 | | | | met |
+| lna_ctrl outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
+| lna_ctrl setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 14.90 | | | | met |
+| lna_ctrl hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.13 | | | | met |
+| lna_ctrl routing DRC and antenna violations | 0 | 0 | | | | met |
 | NF stretch at typical (dB) | at most 3 | 3.98 | | | | missed (stretch, gates nothing) |
 | Cap-bank reach, S21 at code 0 less code 7 (dB), project row | 0.5 to 2.5 | 0.63 | 0.75 | 0.53 | 0.59 | met |
 | mu from 0.1 to 1 GHz, project row | above 1 | 1.025 | 1.029 | 1.020 | 1.023 | met |
+| Model S11 at 7 GHz (dB), project row | at most -8 | -11.01 | -9.30 | -11.81 | -9.29 | met |
 
 The corners are the specification's: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C),
 fast_cold (ff, 1.32 V, 0 C) and slow_cold (ss, 1.08 V, 0 C), and the power and trim rows are
-taken at 27 C and 1.2 V on each corner's process. The model, trim-register and flow rows have
-no bench yet.
+taken at 27 C and 1.2 V on each corner's process. The model rows come from the two-port model
+(block runs of the extracted core), the lna_ctrl rows from Icarus and from the stock OpenROAD
+flow, which times its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run.
 
 S21 is lowest at 8 GHz at every corner. At 7 GHz it is 10.26, 4.96, 12.64 and 6.91 dB. The
 loop bench also measures the stage-1 self-bias loop (51.9 to 96.8 degrees over the corners)
@@ -111,8 +124,9 @@ lna_buffer and lna_decap are not drawn yet.
 ## Use
 
 The project needs the sign-off command `signoff`, ngspice 45 with the OSDI models, the IHP
-SG13G2 PDK under `$PDK_ROOT`, and a Python with KLayout's module in `$PYTHON_EXE` for the
-kit's PCells. `signoff` is the project's sign-off. The last line of
+SG13G2 PDK under `$PDK_ROOT`, a Python with KLayout's module in `$PYTHON_EXE` for the kit's
+PCells, Icarus Verilog for the register's testbenches, and Yosys with OpenROAD and the OpenROAD
+flow scripts (`$FLOW_HOME`) for its synthesis and layout. `signoff` is the project's sign-off. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -137,9 +151,12 @@ Other targets:
 | `make compression-long` | compression with each power held for 3 us, outside CI |
 | `make review` | the design-review runs that are no CI row, the crossings of `review/crossings.toml` among them |
 | `make test` | the pytest suite |
+| `make ctrl` | the synthesis step of lna_ctrl's flow alone, into `build/lna_ctrl/lna_ctrl.v` |
+| `make top` | that netlist as a subcircuit of the kit's cell SPICE, for the macro top |
+| `make model CORNER=typical` | the two-port model against the whole amplifier at one corner |
+| `make spread` | the model's NF and S11 spread over 20 trimmed mismatch samples at typical, with the whole amplifier on the same seeds, into `doc/records/model_spread.json` |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last whole `signoff run` and the spread record |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
-
-`make model` and `make datasheet` stop with an error until those parts exist.
 
 The Python packages are numpy, scipy, scikit-rf, matplotlib and gdstk from PyPI, and pytest
 for the tests. All of them are served by the registry, so nothing stands in for another.
@@ -152,15 +169,57 @@ steps the 3-bit cap code for the deepest S11 at 7 GHz. Both codes are then held 
 supply and temperature. Every RF bench runs this procedure itself from
 `benches/production_trim.spice`.
 
+## Trim register and macro top
+
+lna_ctrl (`rtl/lna_ctrl.sv`) is a 7-bit shift register with a parallel copy. While load is low,
+sdi is shifted in on each rising edge of clk, bias_code[3] first and cap_code[0] last. A rising
+edge with load high copies the word to the codes, and sdo carries the bit that leaves the shift
+register. rst_n is asynchronous and active low, and sets bias code 8 and cap code 4.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | shift and load clock, 20 ns in the flow |
+| rst_n | in | asynchronous reset to bias code 8 and cap code 4 |
+| sdi | in | serial data, most significant bit first |
+| load | in | copies the shifted word to the codes on the next rising edge |
+| sdo | out | the bit shifted out, for a chain |
+| bias_code[3:0], cap_code[2:0] | out | to lna_bias b3..b0 and lna_capbank c2..c0 |
+
+The flow synthesises it to 34 cells (14 flip-flops). `make top` converts that netlist into a
+subcircuit of the kit's standard-cell SPICE (`closematch/netlist.py`), and
+`circuits/closematch_lna.spice` joins it to lna_analog on the main supply. The function bench
+runs the production trim on the amplifier first, then powers up the macro top from zero with
+rst_n low, releases the reset after the supply ramp, shifts the trimmed codes in through sdi at
+a 20 ns clock with 0.2 ns edges through 1 kohm, loads them, and reads the 7 GHz tone gain
+after 8 us. It stops with an error if the register's outputs do not hold the trimmed codes.
+At typical the run takes about 3.5 minutes of CPU.
+
+## Two-port model
+
+The model (`closematch/model.py`, design note on the two-port model) cascades five two-ports
+with their noise correlation: the input network with Lg at its Q of 10, stage 1 with the cap
+bank, stage 2, the buffer and the output block. Stage 1, stage 2 and the buffer come from block
+runs at the same corner, in a copy of lna_analog cut at its signal nodes, with each block's real
+bias, supplies and decoupling, so the drawn blocks come from their extraction. The model trims
+itself as production does and picks the same codes at every corner. Its S21 at 7 GHz falls
+0.02 to 0.07 dB short of the transistors', and its S11 and NF agree within 0.07 and 0.002 dB.
+
+`make spread` predicts the spread of NF and S11 at 7 GHz over 20 trimmed mismatch samples at
+typical from the sensitivities of the cascade to each block's parameters, and runs the whole
+trimmed amplifier on the same seeds. The record is `doc/records/model_spread.json`, and the
+datasheet shows it.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block, and the parent `lna_analog` with its wire loads |
-| `benches/` | ngspice testbenches, the tester and the trim procedure they include |
-| `closematch/` | NF and stability, tone and start-up measurements, gm/ID tables, ngspice runner |
+| `circuits/` | one SPICE subcircuit a block, the parent `lna_analog` with its wire loads, and the macro top |
+| `rtl/` | lna_ctrl in SystemVerilog |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for lna_ctrl |
+| `benches/` | ngspice testbenches, the tester and the trim procedure they include, and the register's Icarus testbenches in `benches/logic/` |
+| `closematch/` | NF and stability, tone and start-up measurements, gm/ID tables, ngspice runner, the function, model, logic and flow benches, the netlist converter and the datasheet generator |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `layout/` | the layout script of the drawn blocks, the PCell helper, the finger merge and the picture generator |
 | `review/` | the configuration of the crossings that `make review` runs |
 | `tests/` | pytest suite, its own inputs in `tests/cases/` and planted test bugs in `tests/faults/` |
-| `doc/` | design review table, design notes, the typical plot and the layout pictures |
+| `doc/` | the datasheet, design review table, design notes, the model's spread record, the typical plot and the layout pictures |

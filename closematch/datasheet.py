@@ -281,8 +281,21 @@ def table_rows(config, values, report, pending):
             continue
         lines.append([about, condition_text(row, corner_names), number_text(found.minimum, row.unit),
                       number_text(found.typical, row.unit), number_text(found.maximum, row.unit), row.unit,
-                      limit_text(row), ", ".join(found.views), status_text(row, items, stretch, pending, True)])
+                      limit_text(row), view_text(row, found.views), status_text(row, items, stretch, pending, True)])
     return lines
+
+
+# The figures of the command benches carry no netlist of the amplifier, so their view comes from
+# the bench. The run labels the amplifier schematic while any block is, which is the extracted core.
+BENCH_VIEWS = {"model": "model", "logic": "RTL in Icarus", "flow": "routed lna_ctrl"}
+NETLIST_VIEWS = {"schematic": "extracted core"}
+
+
+def view_text(row, views):
+    bench = row.figure.split(".", 1)[0]
+    if bench in BENCH_VIEWS:
+        return BENCH_VIEWS[bench]
+    return ", ".join(sorted({NETLIST_VIEWS.get(view, view) for view in views}))
 
 
 def markdown_table(header, lines):
@@ -457,15 +470,19 @@ def _figure():
     return plt.subplots(figsize=FIGURE_SIZE)
 
 
-def _finish(figure, axes, title, source, path):
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, linewidth=0.3)
+def _save(figure, source, path):
     figure.text(0.01, 0.01, source, fontsize=6.5, color="0.35")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     return path
+
+
+def _finish(figure, axes, title, source, path):
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    return _save(figure, source, path)
 
 
 def plot_band(data, models, which, source, path):
@@ -549,12 +566,7 @@ def plot_spread(record, source, path):
         axes.legend(loc="best", fontsize=7)
         axes.grid(True, linewidth=0.3)
     figure.suptitle(f"{NAME} predicted spread, trimmed mismatch population", fontsize=10)
-    figure.text(0.01, 0.01, source, fontsize=6.5, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-    return path
+    return _save(figure, source, path)
 
 
 # LAYOUT
@@ -666,8 +678,9 @@ def _view_text(config):
     return (f"The drawn blocks ({drawn}) are simulated from their extracted layout, capacitance only, "
             f"while {_names(schematic)} {verb} still schematic with estimated wire loads. The sign-off run labels "
             "a netlist schematic as soon as one block in it is schematic, so every figure of the whole "
-            "amplifier below carries the label schematic although its drawn blocks are extracted. We "
-            "call this mix the extracted core. Figures of the two-port model are labelled model.")
+            "amplifier is labelled schematic there although its drawn blocks are extracted. We call this "
+            "mix the extracted core, and the tables below name it so. Figures of the two-port model are "
+            "labelled model, those of the trim register RTL in Icarus or routed lna_ctrl.")
 
 
 def _corner_table(config):

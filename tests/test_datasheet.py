@@ -41,15 +41,15 @@ def png_size(path):
 # WHOLE FIXTURE
 
 EXPECTED = [
-    "| S21, lowest from 6 to 8 GHz | every corner | 1.24 | 6.61 | 6.61 | dB | at least 11 | schematic | missed, pending |",
-    "| Noise figure at 7 GHz | every corner | 3.98 | 3.98 | 6.16 | dB | at most 4.5 | schematic | missed, pending |",
-    "| S11, highest from 6.5 to 7.5 GHz | every corner | -8.20 | -7.50 | -7.50 | dB | at most -8 | schematic | missed |",
-    "| Stability factor mu, lowest from 1 to 20 GHz | every corner | 1.310 | 1.310 | 1.490 |  | at least 1 | schematic | met |",
-    "| First-stage current after trim | every corner, at 27 C and 1.2 V, 3 mismatch samples each | -1.60 | 0.50 | 1.80 | % | -4 to 4 | schematic | met |",
-    "| Input 1 dB compression at 7 GHz | typical | -20.47 | -20.47 | -20.47 | dBm | at least -22 | schematic | met |",
+    "| S21, lowest from 6 to 8 GHz | every corner | 1.24 | 6.61 | 6.61 | dB | at least 11 | extracted core | missed, pending |",
+    "| Noise figure at 7 GHz | every corner | 3.98 | 3.98 | 6.16 | dB | at most 4.5 | extracted core | missed, pending |",
+    "| S11, highest from 6.5 to 7.5 GHz | every corner | -8.20 | -7.50 | -7.50 | dB | at most -8 | extracted core | missed |",
+    "| Stability factor mu, lowest from 1 to 20 GHz | every corner | 1.310 | 1.310 | 1.490 |  | at least 1 | extracted core | met |",
+    "| First-stage current after trim | every corner, at 27 C and 1.2 V, 3 mismatch samples each | -1.60 | 0.50 | 1.80 | % | -4 to 4 | extracted core | met |",
+    "| Input 1 dB compression at 7 GHz | typical | -20.47 | -20.47 | -20.47 | dBm | at least -22 | extracted core | met |",
     "| Model S21 at 7 GHz less transistor S21 at 7 GHz | every corner | -0.31 | 0.42 | 0.42 | dB | -1 to 1 | model | met |",
-    "| Noise figure at 7 GHz, stretch goal | typical | 3.98 | 3.98 | 3.98 | dB | at most 3 | schematic | missed (stretch, gates nothing) |",
-    "| S21 at 7 GHz with cap code 0 less with cap code 7 (project row) | every corner | 0.63 | 0.63 | 0.75 | dB | 0.5 to 2.5 | schematic | met |",
+    "| Noise figure at 7 GHz, stretch goal | typical | 3.98 | 3.98 | 3.98 | dB | at most 3 | extracted core | missed (stretch, gates nothing) |",
+    "| S21 at 7 GHz with cap code 0 less with cap code 7 (project row) | every corner | 0.63 | 0.63 | 0.75 | dB | 0.5 to 2.5 | extracted core | met |",
 ]
 
 

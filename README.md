@@ -46,29 +46,30 @@ kit's model leaves out). This view is called the extracted core below. Every RF 
 each supply through 1 nH and 0.2 ohm and runs the production trim first. The limits are the
 specification's.
 
-| Row | Limit | typical | slow_hot | fast_cold | slow_cold | Status |
-|---|---|---|---|---|---|---|
-| S21, lowest from 6 to 8 GHz (dB) | at least 11 | 6.61 | 1.24 | 9.03 | 3.21 | missed, pending |
-| NF at 7 GHz (dB) | at most 4.5 | 3.98 | 6.16 | 3.43 | 4.77 | missed at the slow corners, pending |
-| S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -9.04 | -8.06 | -9.40 | -8.10 | met |
-| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -20.47 | | | | met |
-| Stability factor mu, 1 to 20 GHz | above 1 | 1.31 | 1.49 | 1.23 | 1.34 | met |
-| Stage-1 current after trim, 10 samples each (%) | within 4 | -1.6 to 1.8 over typical, slow_hot and fast_cold | | | | met |
-| Power at 1.2 V and 27 C (mW) | at most 22 | 9.77 | 9.00 | 10.65 | 9.16 | met |
-| Tone gain of the macro top from power-up, codes loaded through lna_ctrl, 7 GHz (dB) | at least 11 | 10.26 | 4.98 | 12.66 | 6.93 | missed but fast_cold, pending |
-| Bias loop phase margin (deg) | at least 45 | 50.9 | 62.0 | 50.7 | 55.1 | met |
-| Stage-2 loop phase margin (deg) | at least 45 | 62.4 | 66.7 | 60.1 | 70.4 | met |
-| Start-up (us) | at most 10 | 2.97 | 4.37 | 1.93 | 2.31 | met |
-| Model S21 less transistor S21 at 7 GHz (dB) | within 1 | -0.05 | -0.02 | -0.07 | -0.03 | met |
-| lna_ctrl testbench failures (Icarus) | 0 | 0 | | | | met |
-| lna_ctrl outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
-| lna_ctrl setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 14.90 | | | | met |
-| lna_ctrl hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.13 | | | | met |
-| lna_ctrl routing DRC and antenna violations | 0 | 0 | | | | met |
-| NF stretch at typical (dB) | at most 3 | 3.98 | | | | missed (stretch, gates nothing) |
-| Cap-bank reach, S21 at code 0 less code 7 (dB), project row | 0.5 to 2.5 | 0.63 | 0.75 | 0.53 | 0.59 | met |
-| mu from 0.1 to 1 GHz, project row | above 1 | 1.025 | 1.029 | 1.020 | 1.023 | met |
-| Model S11 at 7 GHz (dB), project row | at most -8 | -11.01 | -9.30 | -11.81 | -9.29 | met |
+| Row | Limit | typical | slow_hot | fast_cold | slow_cold | View | Status |
+|---|---|---|---|---|---|---|---|
+| S21, lowest from 6 to 8 GHz (dB) | at least 11 | 6.61 | 1.24 | 9.03 | 3.21 | extracted core | missed, pending |
+| NF at 7 GHz (dB) | at most 4.5 | 3.98 | 6.16 | 3.43 | 4.77 | extracted core | missed at the slow corners, pending |
+| S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -9.04 | -8.06 | -9.40 | -8.10 | extracted core | met |
+| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -20.47 | | | | extracted core | met |
+| Stability factor mu, 1 to 20 GHz | above 1 | 1.31 | 1.49 | 1.23 | 1.34 | extracted core | met |
+| Stage-1 current after trim, 10 samples each (%) | within 4 | -1.2 to 1.8 over typical, slow_hot and fast_cold | | | | extracted core | met |
+| Power at 1.2 V and 27 C (mW) | at most 22 | 9.77 | 9.00 | 10.65 | 9.15 | extracted core | met |
+| Model S21 less transistor S21 at 7 GHz (dB) | within 1 | -0.05 | -0.02 | -0.07 | -0.03 | model | met |
+| Tone gain of the macro top from power-up, codes loaded through lna_ctrl, 7 GHz (dB) | at least 11 | 10.26 | 4.98 | 12.66 | 6.93 | extracted core, lna_ctrl in kit cells | missed but fast_cold, pending |
+| Bias loop phase margin (deg) | at least 45 | 59.6 | 70.3 | 59.1 | 66.2 | extracted core | met |
+| Stage-2 loop phase margin (deg) | at least 45 | 62.4 | 66.7 | 60.1 | 70.4 | extracted core | met |
+| Start-up (us) | at most 10 | 2.97 | 4.37 | 1.93 | 2.31 | extracted core | met |
+| lna_ctrl testbench failures | 0 | 0 | | | | RTL in Icarus | met |
+| lna_ctrl outputs unknown after reset | 0 | 0 | | | | RTL in Icarus | met |
+| lna_ctrl setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 14.90 | | | | routed lna_ctrl | met |
+| lna_ctrl hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.13 | | | | routed lna_ctrl | met |
+| lna_ctrl routing DRC and antenna violations | 0 | 0 | | | | routed lna_ctrl | met |
+| NF stretch at typical (dB) | at most 3 | 3.98 | | | | extracted core | missed (stretch, gates nothing) |
+| Cap-bank reach, S21 at code 0 less code 7 (dB), project row | 0.5 to 2.5 | 0.63 | 0.75 | 0.53 | 0.59 | extracted core | met |
+| mu from 0.1 to 1 GHz, project row | above 1 | 1.025 | 1.029 | 1.019 | 1.023 | extracted core | met |
+| Model S11 at 7 GHz (dB), project row | at most -8 | -11.01 | -9.30 | -11.81 | -9.29 | model | met |
+| Start-up at ff, 85 C and 1.32 V (us), project row | at most 10 | | | 1.52 | | extracted core | met |
 
 The corners are the specification's: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C),
 fast_cold (ff, 1.32 V, 0 C) and slow_cold (ss, 1.08 V, 0 C), and the power and trim rows are
@@ -77,8 +78,8 @@ taken at 27 C and 1.2 V on each corner's process. The model rows come from the t
 flow, which times its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run.
 
 S21 is lowest at 8 GHz at every corner. At 7 GHz it is 10.26, 4.96, 12.64 and 6.91 dB. The
-loop bench also measures the stage-1 self-bias loop (51.9 to 96.8 degrees over the corners)
-and the replica's own loop (69.9 to 87.2 degrees). The highest S21 below the band is 40.1 dB at
+loop bench also measures the stage-1 self-bias loop (51.8 to 97.8 degrees over the corners)
+and the replica's own loop (69.8 to 88.8 degrees). The highest S21 below the band is 40.1 dB at
 0.2 GHz at typical (34.3 to 41.2 dB over the corners), where mu stays at 1.02 to 1.03.
 
 The trim puts the stage-1 current within 1.8 % of its 1.8 mA target in all 30 samples. The cap
@@ -99,6 +100,10 @@ with the cap_cmim bottom plates and a bias network that stays within the rails, 
 points of the whole chain (`make explore`) finds no point that meets S21 at slow_hot, and the
 drawn stage 1 costs another 1.5 to 2 dB against its schematic. The rows still missed, and every
 part not built yet, are listed in `signoff/pending`, which CI prints.
+
+The datasheet, `doc/datasheet.md`, is generated by `make datasheet` from this run and the
+model's spread record, with S21, S11, NF and mu at the four corners, compression at typical and
+the predicted spread.
 
 ![S21, S11 and NF at typical](doc/typical.png)
 

@@ -102,18 +102,17 @@ each of the 36 is taken by central differences on the nominal run, and the predi
 the sum of sensitivity times each sample's parameter deviation. The record also holds the full
 cascade of every sample and the transistors on the same seeds.
 
-The run of 22 December 2026 (commit f28fe73 with this model not yet committed, extracted core,
-about 9 minutes of CPU) gave:
+The run of 22 December 2026 (commit db519b8, extracted core, about 9 minutes of CPU) gave:
 
 | Figure at 7 GHz | Predicted sigma | Model, mean / sigma | Transistors, mean / sigma | Model less transistors, largest |
 |---|---|---|---|---|
-| NF (dB) | 0.050 | 4.006 / 0.051 | 4.005 / 0.051 | 0.002 |
-| S11 (dB) | 0.122 | -10.98 / 0.121 | -10.91 / 0.121 | 0.074 |
-| S21 (dB) | 0.275 | 10.10 / 0.282 | 10.14 / 0.286 | 0.055 |
+| NF (dB) | 0.049 | 4.004 / 0.050 | 4.003 / 0.050 | 0.002 |
+| S11 (dB) | 0.124 | -10.98 / 0.123 | -10.91 / 0.122 | 0.074 |
+| S21 (dB) | 0.277 | 10.10 / 0.284 | 10.15 / 0.288 | 0.055 |
 
 The trims picked bias codes 0 to 9 and cap code 0 in every sample, the same in the model and on
-the whole amplifier. Summed by block, stage 1 carries most of the spread of NF (0.037 dB, against
-0.025 dB from stage 2 and 0.007 dB from the buffer) and nearly all of S11 (0.123 dB), where the
+the whole amplifier. Summed by block, stage 1 carries most of the spread of NF (0.035 dB, against
+0.025 dB from stage 2 and 0.007 dB from the buffer) and nearly all of S11 (0.124 dB), where the
 imaginary part of its input admittance leads. S21 spreads mostly through stage 2 (0.22 dB). Single
 parameters of one block partly cancel, because a device's mismatch moves all of them at once, so
 the record lists both the largest single terms and the block sums.

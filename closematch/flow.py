@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .netlist import NetlistError, cell_ports
+
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 DESIGN = "lna_ctrl"
@@ -18,7 +20,6 @@ DRC_ENTRY = re.compile(r"^\s*violation type:", re.IGNORECASE)
 ANTENNA_COUNT = re.compile(r"^antenna_nets (\d+)$")
 ROUTE_VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$", re.MULTILINE)
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\(")
-SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 
 
 class FlowError(RuntimeError):
@@ -93,10 +94,6 @@ def netlist_cells(text):
     return cells
 
 
-def spice_cells(text):
-    return {match.group(1) for match in map(SUBCIRCUIT.match, text.splitlines()) if match}
-
-
 # FLOW STEPS
 
 def _environment(name):
@@ -138,8 +135,10 @@ def run_flow(work, target):
 
 
 def kit_cells():
-    spice = _environment("PDK_ROOT") / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    return spice_cells(_read(spice))
+    try:
+        return set(cell_ports())
+    except NetlistError as error:
+        raise FlowError(str(error)) from error
 
 
 def check_netlist(netlist, known):

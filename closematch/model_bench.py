@@ -517,10 +517,9 @@ def record(result, transistor, figures, curves, environment):
                   "cblock_pf": result["cblock"] * 1e12},
         "blocks_7g": {block: block_record(result["blocks"][block], index) for block, _ in BLOCKS},
     }
-    if transistor:
-        data["codes"]["transistor"] = {"bias": transistor["bias_code"], "cap": transistor["cap_code"]}
-        data["transistor"] = {key: [float(value) for value in transistor[key]] for key in ("s21_db", "s11_db", "nf_db")}
-        data["transistor"]["istage1_ma"] = transistor["istage1_ma"]
+    data["codes"]["transistor"] = {"bias": transistor["bias_code"], "cap": transistor["cap_code"]}
+    data["transistor"] = {key: [float(value) for value in transistor[key]] for key in ("s21_db", "s11_db", "nf_db")}
+    data["transistor"]["istage1_ma"] = transistor["istage1_ma"]
     return data
 
 
@@ -548,22 +547,20 @@ def main(argv=None):
         folder = Path(environment["SIGNOFF_DIR"])
         header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
         temp_c = spice_number(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
-        with_transistor = spice_number(environment.get("SIGNOFF_TRANSISTOR", "1"), "SIGNOFF_TRANSISTOR") != 0
 
         result = run_model(folder, header, netlist, temp_c)
         figures, curves = model_figures(result)
-        transistor = run_transistor(folder, header, netlist) if with_transistor else None
-        if transistor:
-            figures.update({
-                "transistor_s21_7g_db": model.at(BAND, transistor["s21_db"]),
-                "transistor_s11_7g_db": model.at(BAND, transistor["s11_db"]),
-                "transistor_nf_7g_db": model.at(BAND, transistor["nf_db"]),
-                "bias_code": transistor["bias_code"],
-                "cap_code": transistor["cap_code"],
-            })
-            figures["s21_error_db"] = figures["model_s21_7g_db"] - figures["transistor_s21_7g_db"]
-            figures["s11_error_db"] = figures["s11_7g_db"] - figures["transistor_s11_7g_db"]
-            figures["nf_error_db"] = figures["model_nf_7g_db"] - figures["transistor_nf_7g_db"]
+        transistor = run_transistor(folder, header, netlist)
+        figures.update({
+            "transistor_s21_7g_db": model.at(BAND, transistor["s21_db"]),
+            "transistor_s11_7g_db": model.at(BAND, transistor["s11_db"]),
+            "transistor_nf_7g_db": model.at(BAND, transistor["nf_db"]),
+            "bias_code": transistor["bias_code"],
+            "cap_code": transistor["cap_code"],
+        })
+        figures["s21_error_db"] = figures["model_s21_7g_db"] - figures["transistor_s21_7g_db"]
+        figures["s11_error_db"] = figures["s11_7g_db"] - figures["transistor_s11_7g_db"]
+        figures["nf_error_db"] = figures["model_nf_7g_db"] - figures["transistor_nf_7g_db"]
         figures["model_cpu_s"] = cpu_seconds()
         bad = [name for name, value in figures.items() if not math.isfinite(value)]
         if bad:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from closematch import flow
+from closematch import flow, netlist
 
 CASES = Path(__file__).parent / "cases"
 
@@ -78,7 +78,7 @@ def test_netlist_cells_one_line_form():
 
 
 def test_netlist_against_the_cell_library(tmp_path):
-    known = flow.spice_cells(case("flow_cells.spice"))
+    known = set(netlist.cell_ports(CASES / "flow_cells.spice"))
     assert known == {"sg13g2_inv_1", "sg13g2_mux2_1", "sg13g2_dfrbpq_1"}
     assert sum(flow.check_netlist(CASES / "flow_netlist.v", known).values()) == 4
     with pytest.raises(flow.FlowError):

@@ -8,6 +8,7 @@ from . import netlist, spice, tone
 ROOT = Path(__file__).resolve().parents[1]
 CONTROL = ROOT / "build" / "lna_ctrl" / "lna_ctrl.spice"
 CONTROL_PORTS = "clk rst_n sdi load sdo bias_code_3 bias_code_2 bias_code_1 bias_code_0 cap_code_2 cap_code_1 cap_code_0 vdd vss"
+CODE_PINS = ("b0", "b1", "b2", "b3", "c0", "c1", "c2")  # the top's nets from lna_ctrl to lna_analog
 
 # SEQUENCE
 # Supplies ramp over TRAMP with the register held in reset, which is released at RELEASE.
@@ -80,8 +81,8 @@ def trim_deck(header, cells):
 
 
 def function_deck(header, cells, control, bias_code, cap_code, vdd):
-    probes = " ".join(f"v(xtop.{pin})" for pin in ("b0", "b1", "b2", "b3", "c0", "c1", "c2"))
-    measures = [f"meas tran {pin}_end avg v(xtop.{pin}) from=7.5u to=8u" for pin in ("b0", "b1", "b2", "b3", "c0", "c1", "c2")]
+    probes = " ".join(f"v(xtop.{pin})" for pin in CODE_PINS)
+    measures = [f"meas tran {pin}_end avg v(xtop.{pin}) from=7.5u to=8u" for pin in CODE_PINS]
     return "\n".join([
         "closematch_lna from power-up, trimmed codes shifted into lna_ctrl, 7 GHz tone gain",
         f".include {header}",
@@ -120,7 +121,7 @@ def function_deck(header, cells, control, bias_code, cap_code, vdd):
         "meas tran vo1 avg v(xtop.xanalog.o1) from=7.5u to=8u",
         "meas tran vo2 avg v(xtop.xanalog.o2) from=7.5u to=8u",
         *measures,
-        "print istage1_ma vo1 vo2 " + " ".join(f"{pin}_end" for pin in ("b0", "b1", "b2", "b3", "c0", "c1", "c2")),
+        "print istage1_ma vo1 vo2 " + " ".join(f"{pin}_end" for pin in CODE_PINS),
         "wrdata tone.txt v(src) v(rfout)",
         ".endc",
         ".end",
@@ -140,9 +141,12 @@ def _code(found, pins, vdd):
 def run(folder, header, cells, control, vdd):
     folder = Path(folder)
     if not Path(control).is_file():
-        raise FunctionError(f"{control}: no lna_ctrl netlist; make ctrl writes it")
-    first = Path(control).read_text().split(".subckt lna_ctrl ", 1)
-    if len(first) < 2 or first[1].splitlines()[0].split() != CONTROL_PORTS.split():
+        raise FunctionError(f"{control}: no lna_ctrl netlist; make top writes it")
+    try:
+        ports = netlist.cell_ports(control).get("lna_ctrl")
+    except netlist.NetlistError as error:
+        raise FunctionError(str(error)) from error
+    if ports != CONTROL_PORTS.split():
         raise FunctionError(f"{control}: lna_ctrl's ports are not {CONTROL_PORTS}")
 
     found = spice.values(spice.run(trim_deck(header, cells), folder, "trim"))

@@ -67,7 +67,7 @@ def test_missing_level_fails():
 
 
 def test_missing_register_netlist_fails(tmp_path):
-    with pytest.raises(FunctionError, match="make ctrl"):
+    with pytest.raises(FunctionError, match="make top"):
         function.run(tmp_path, "header.spice", "cells.spice", tmp_path / "none.spice", 1.2)
 
 

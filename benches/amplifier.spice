@@ -4,6 +4,6 @@
 .include ../circuits/lna_analog.spice
 .include tester.spice
 
-Xdut vdd vdd1 0 in out iref b0 b1 b2 b3 c0 c1 c2 lna_analog
+Xdut vdd vdd1 vss vss1 in out iref b0 b1 b2 b3 c0 c1 c2 lna_analog
 Cblock_in rfin in {cblock}
 Cblock_out out rfout {cblock}

@@ -22,20 +22,22 @@ closematch_lna loop gains of the bias error amplifier, the stage self-bias loops
 
 * AMPLIFIER
 Xlg in gate lna_gate_inductor
-Xs1 vdd1 0 gate o1 sense1 vbn vcn vcp vlsr lna_stage1
-Xcb vdd 0 o1 c0 c1 c2 lna_capbank
-Xs2 vdd 0 o1 o2 sense2 vbp2 vcn2 vcp2 lna_stage2
-Xbuf vdd 0 o2 out vbg vbs lna_buffer
-Xbias vdd 0 iref b0 b1 b2 b3 vbn vcn vcp vls vlsr vbp2 vcn2 vcp2 vbg vbs outr senser lna_bias
-Xdecap vdd vdd1 0 lna_decap
-Cw_gate gate 0 10f
-Cw_o1 o1 0 30f
-Cw_o2 o2 0 21f
-Cw_out out 0 67f
-Cw_vbn vbn 0 20f
-Cw_vls vlsr 0 20f
-Cw_vcn vcn 0 20f
-Cw_vcp vcp 0 20f
+Xs1 vdd1 vss1 gate o1 sense1 vbn vcn vcp vlsr lna_stage1
+Xcb vdd vss1 o1 c0 c1 c2 lna_capbank
+Xs2 vdd vss o1 o2 sense2 vbp2 vcn2 vcp2 lna_stage2
+Xbuf vdd vss o2 out vbg vbs lna_buffer
+Xbias vdd vss iref b0 b1 b2 b3 vbn vcn vcp vls vlsr vbp2 vcn2 vcp2 vbg vbs outr senser lna_bias
+Xdecap vdd vdd1 vss vss1 lna_decap
+.param rsub=1k
+Rsub vss vss1 {rsub}
+Cw_gate gate vss1 10f
+Cw_o1 o1 vss 30f
+Cw_o2 o2 vss 21f
+Cw_out out vss 67f
+Cw_vbn vbn vss 20f
+Cw_vls vlsr vss 20f
+Cw_vcn vcn vss 20f
+Cw_vcp vcp vss 20f
 
 * PORTS
 * vsrc is the trim's reflection source and is silenced for the loop runs.

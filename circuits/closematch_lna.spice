@@ -1,7 +1,7 @@
-.subckt closematch_lna vdd vdd1 vss in out iref clk rst_n sdi load sdo
+.subckt closematch_lna vdd vdd1 vss vss1 in out iref clk rst_n sdi load sdo
 
 * AMPLIFIER
-Xanalog vdd vdd1 vss in out iref b0 b1 b2 b3 c0 c1 c2 lna_analog
+Xanalog vdd vdd1 vss vss1 in out iref b0 b1 b2 b3 c0 c1 c2 lna_analog
 
 * TRIM REGISTER
 * lna_ctrl is the synthesised netlist in the kit's standard cells, on the main supply. Its

@@ -6,8 +6,9 @@ XMfix0 pf iref vss vss sg13_lv_nmos w=8u l=2u ng=16  $ 10 uA for the fixed branc
 XMpf pf pf vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 
 * TRIM DAC
-* The fixed 24 units and the binary bits sum into Mpd, so code 8 gives exactly iref.
-XMdfix sum iref vss vss sg13_lv_nmos w=12u l=2u ng=24
+* The fixed 20 units and the binary bits sum into Mpd, so code 12 gives exactly iref. With 20
+* units the nominal trim codes sit at 7 (ff) to 10 (ss), clear of both ends.
+XMdfix sum iref vss vss sg13_lv_nmos w=10u l=2u ng=20
 XMd0 d0 iref vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 XMd1 d1 iref vss vss sg13_lv_nmos w=1u l=2u ng=2
 XMd2 d2 iref vss vss sg13_lv_nmos w=2u l=2u ng=4
@@ -19,7 +20,7 @@ XMs3 sum b3 d3 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMpd sum sum vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 
 * NMOS REFERENCE BRANCH
-* Six copies of Mpd give 120 uA at code 8 into a 1/16 copy of Mn1 and Mn2, whose gate,
+* Six copies of Mpd give 120 uA at code 12 into a 1/16 copy of Mn1 and Mn2, whose gate,
 * taken above the cascode, is vbn. Mn1 then runs at 16 times this at the same Vds.
 XMpr1 vbn sum vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 XMpr2 vbn sum vdd vdd sg13_lv_pmos w=4u l=1u ng=2

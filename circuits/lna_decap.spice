@@ -1,4 +1,7 @@
-.subckt lna_decap vdd vdd1 vss
+.subckt lna_decap vdd vdd1 vss vss1
+
+* Each supply is decoupled to its own ground, vdd to vss and vdd1 to vss1, so that stage 1's
+* supply current closes its loop on its own pins.
 
 * The 1 nH bond wire of each supply resonates with its decoupling near 0.8 GHz. Each supply
 * gets 22 pF straight on the rail, which holds it to about 1 ohm at 7 GHz, and 59 pF behind
@@ -22,19 +25,19 @@ Xcd6 damp vss cap_cmim w=70u l=70u
 Xcd7 damp vss cap_cmim w=70u l=70u
 
 * VDD1 RF BYPASS
-Xc1b0 vdd1 vss cap_cmim w=70u l=70u
-Xc1b1 vdd1 vss cap_cmim w=70u l=70u
-Xc1b2 vdd1 vss cap_cmim w=70u l=70u
+Xc1b0 vdd1 vss1 cap_cmim w=70u l=70u
+Xc1b1 vdd1 vss1 cap_cmim w=70u l=70u
+Xc1b2 vdd1 vss1 cap_cmim w=70u l=70u
 
 * VDD1 DAMPED BANK
-Xrd1 vdd1 damp1 vss rsil w=10u l=8u  $ 6.5 ohm
-Xc1d0 damp1 vss cap_cmim w=70u l=70u
-Xc1d1 damp1 vss cap_cmim w=70u l=70u
-Xc1d2 damp1 vss cap_cmim w=70u l=70u
-Xc1d3 damp1 vss cap_cmim w=70u l=70u
-Xc1d4 damp1 vss cap_cmim w=70u l=70u
-Xc1d5 damp1 vss cap_cmim w=70u l=70u
-Xc1d6 damp1 vss cap_cmim w=70u l=70u
-Xc1d7 damp1 vss cap_cmim w=70u l=70u
+Xrd1 vdd1 damp1 vss1 rsil w=10u l=8u  $ 6.5 ohm
+Xc1d0 damp1 vss1 cap_cmim w=70u l=70u
+Xc1d1 damp1 vss1 cap_cmim w=70u l=70u
+Xc1d2 damp1 vss1 cap_cmim w=70u l=70u
+Xc1d3 damp1 vss1 cap_cmim w=70u l=70u
+Xc1d4 damp1 vss1 cap_cmim w=70u l=70u
+Xc1d5 damp1 vss1 cap_cmim w=70u l=70u
+Xc1d6 damp1 vss1 cap_cmim w=70u l=70u
+Xc1d7 damp1 vss1 cap_cmim w=70u l=70u
 
 .ends lna_decap

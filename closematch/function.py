@@ -96,7 +96,7 @@ def function_deck(header, cells, control, bias_code, cap_code, vdd):
         f".include {ROOT / 'benches' / 'supply.spice'}",
         "",
         "* MACRO",
-        "Xtop vdd vdd1 0 in out iref clk rst_n sdi load sdo closematch_lna",
+        "Xtop vdd vdd1 vss vss1 in out iref clk rst_n sdi load sdo closematch_lna",
         "Cblock_in rfin in {cblock}",
         "Cblock_out out rfout {cblock}",
         "Rsdo sdo 0 1meg  $ tester input",

@@ -168,8 +168,7 @@ def split_parent(parent_text, cell_text):
     for pair in block_ports.values():
         extra += [node for node in pair if node not in outer and node not in extra]
     text = "\n".join([f".subckt lna_blocks {' '.join(outer + extra)}", *lines, ".ends lna_blocks"])
-    top = ["0" if port.lower() == "vss" else port for port in outer + extra]
-    return text, "Xdut " + " ".join(top) + " lna_blocks", block_ports
+    return text, "Xdut " + " ".join(outer + extra) + " lna_blocks", block_ports
 
 
 def drawn_view(cell_text):

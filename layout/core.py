@@ -352,7 +352,7 @@ def lna_capbank():
     ptap = pcell("ptap1", w=f"{tap_width:.2f}u", l=f"{ptap_height}u")
     place(cell, ptap, left, ptap_top - ptap_height)
     rect(cell, "Metal1", left, ptap_top - ptap_height + 0.1, right, ptap_top - 0.1)
-    label(cell, "Metal1", "vss", left + 0.5, ptap_top - ptap_height / 2)
+    label(cell, "Metal1", "vss1", left + 0.5, ptap_top - ptap_height / 2)
 
     ntap = pcell("ntap1", w=f"{tap_width:.2f}u", l=f"{ntap_height}u")
     place(cell, ntap, left, ntap_top - ntap_height)
@@ -588,18 +588,57 @@ def lna_stage1():
     sense_end = (r1_right_end[0] + 1.5, r1_right_end[1])
     wire(cell, "Metal1", [r1_right_end, sense_end], 0.3)
 
+    # CASCODE GATE NETWORKS
+    # The 20 kohm feed and the MIM of each cascode gate sit at the end of its strap, so the gate
+    # net is the strap and a short Metal3 run. Each MIM has its Metal5 plate on the rail side.
+    gate_cap = 6
+    gate_r = 6
+
+    # vcn: left of Mn1 and down under the stack, MIM plate to the vss1 spine
+    cn_x = n1_a - 3.5
+    cn_drop = low - 1.5
+    wire(cell, "Metal3", [(vcn_x, vcn_y), (cn_x, vcn_y), (cn_x, cn_drop)], 0.4)
+    via(cell, "Metal3", "TopMetal1", cn_x, cn_drop, columns=2, rows=2)
+    ccn = capacitor(gate_cap, cn_x, cn_drop - 1.5, above=False)
+    rect(cell, "TopMetal1", cn_x - 0.82, cn_drop + 0.82, cn_x + 0.82, (ccn[1] + ccn[3]) / 2)
+    rect(cell, "Metal5", side_gate, ccn[1], ccn[0] + 0.5, ccn[1] + 1.0)
+    rcn_x = ccn[2] + 2.0
+    rcn_bottom, rcn_top = resistor(gate_r, rcn_x, ccn[1])
+    wire(cell, "Metal1", [rcn_top, (rcn_top[0], cn_drop)], 0.3)
+    via(cell, "Metal1", "Metal3", rcn_top[0], cn_drop, columns=2, rows=2)
+    wire(cell, "Metal3", [(rcn_top[0], cn_drop), (cn_x, cn_drop)], 0.4)
+    vcn_end = (rcn_bottom[0], rcn_bottom[1] - 1.5)
+    wire(cell, "Metal1", [rcn_bottom, vcn_end], 0.3)
+
+    # vcp: up the right of the stack, MIM plate to the vdd1 rail
+    cp_x = vcp_x
+    cp_top = vdd_well_top + 12.0
+    wire(cell, "Metal3", [(vcp_x, vcp_y), (cp_x, cp_top)], 0.4)
+    ccp = capacitor(gate_cap, cp_x + 7.0, high + 1.0, above=True)
+    cp_tap = (cp_x + 3.5, vdd_tap + 0.5)
+    via(cell, "Metal3", "TopMetal1", cp_x, (ccp[1] + ccp[3]) / 2, columns=2, rows=2)
+    rect(cell, "TopMetal1", cp_x - 0.82, (ccp[1] + ccp[3]) / 2 - 0.82, cp_x + 7.0, (ccp[1] + ccp[3]) / 2 + 0.82)
+    rect(cell, "Metal1", rail_right - 0.5, vdd_tap + 0.1, cp_tap[0] + 0.4, vdd_tap + 0.9)
+    via(cell, "Metal1", "Metal5", *cp_tap, columns=2, rows=2)
+    rect(cell, "Metal5", cp_tap[0] - 0.35, cp_tap[1] - 0.31, ccp[0] + 1.0, ccp[1] + 1.0)
+    rcp_bottom, rcp_top = resistor(gate_r, cp_x - 0.25, cp_top + 1.5)
+    via(cell, "Metal1", "Metal3", cp_x, cp_top, columns=2, rows=2)
+    wire(cell, "Metal1", [(cp_x, cp_top), rcp_bottom], 0.3)
+    vcp_end = (rcp_top[0], rcp_top[1] + 1.5)
+    wire(cell, "Metal1", [rcp_top, vcp_end], 0.3)
+
     # PORTS
     out_edge = rail_right + 12.0
     rect(cell, "TopMetal1", out_right - 0.82, out_y - 0.82, out_edge, out_y + 0.82)
     label(cell, "TopMetal1", "out", out_edge - 1.0, out_y)
     label(cell, "TopMetal1", "in", 0, (cin[1] + cin[3]) / 2)
-    label(cell, "Metal1", "vss", side_x + 0.5, vss_y)
+    label(cell, "Metal1", "vss1", side_x + 0.5, vss_y)
     label(cell, "Metal1", "vdd1", side_x + 0.5, vdd_tap + 0.5)
     label(cell, "Metal1", "vls", side_x - 0.8, vls_y)
     label(cell, "Metal1", "vbn", *vbn_end)
     label(cell, "Metal1", "sense", *sense_end)
-    label(cell, "Metal3", "vcn", vcn_x, vcn_y)
-    label(cell, "Metal3", "vcp", vcp_x, vcp_y)
+    label(cell, "Metal1", "vcn", *vcn_end)
+    label(cell, "Metal1", "vcp", *vcp_end)
 
     return cell
 
@@ -930,14 +969,14 @@ def lna_bias():
     DAC_UNITS = {  # drain net: pairs of 0.5 um by 2 um fingers
         "iref": 16,  # XMdref
         "pf": 8,  # XMfix0
-        "sum": 12,  # XMdfix
+        "sum": 10,  # XMdfix
         "d1": 1,
         "d2": 2,
         "d3": 4,
         "tail": 8,  # XMet
         "pc": 8,  # XMfix1
         "vcp2": 16,  # XM2cpb
-        "vss": 4,  # tied dummies that fill the outer corners
+        "vss": 6,  # tied dummies that fill the outer corners
     }
     PORTS = ["vdd", "vss", "iref", "b0", "b1", "b2", "b3", "vbn", "vcn", "vcp", "vls", "vlsr", "vbp2", "vcn2",
              "vcp2", "vbg", "vbs", "outr", "senser"]

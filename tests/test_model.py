@@ -181,7 +181,7 @@ def test_split_parent_cuts_the_signal_path_only():
     order = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
     original = [line.split()[0] for line in parent.splitlines() if line.startswith("X") and "lna_gate_inductor" not in line]
     assert order == original
-    assert instance.split()[1:5] == ["vdd", "vdd1", "0", "out"] and " in " not in instance
+    assert instance.split()[1:6] == ["vdd", "vdd1", "vss", "vss1", "out"] and " in " not in instance
 
 
 def test_split_parent_refuses_a_broken_chain():

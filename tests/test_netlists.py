@@ -5,7 +5,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # The loop bench opens each loop by a 0 V source, so its own copy of the parent's wiring names
 # the port side of each source apart. Mapped back, the copy must be the parent.
-OPENED = {"sense1": "o1", "sense2": "o2", "vlsr": "vls", "senser": "outr", "0": "vss"}
+OPENED = {"sense1": "o1", "sense2": "o2", "vlsr": "vls", "senser": "outr"}
 
 
 def elements(text, end=None):
@@ -15,7 +15,7 @@ def elements(text, end=None):
         line = line.split("$", 1)[0].strip()
         if end and line.startswith(end):
             break
-        if re.match(r"^[XC]\w+ ", line):
+        if re.match(r"^[XCR]\w+ ", line) or line.startswith(".param"):
             name, *rest = line.split()
             found[name] = tuple(OPENED.get(word, word) for word in rest)
     return found
@@ -23,7 +23,7 @@ def elements(text, end=None):
 
 def parent():
     text = (ROOT / "circuits" / "lna_analog.spice").read_text()
-    return elements(text.split(".subckt lna_analog", 1)[1])
+    return elements(text)
 
 
 def loop_bench():

@@ -28,7 +28,7 @@ Xs2 vdd vss o1 o2 sense2 vbp2 vcn2 vcp2 lna_stage2
 Xbuf vdd vss o2 out vbg vbs lna_buffer
 Xbias vdd vss iref b0 b1 b2 b3 vbn vcn vcp vls vlsr vbp2 vcn2 vcp2 vbg vbs outr senser lna_bias
 Xdecap vdd vdd1 vss vss1 lna_decap
-.param rsub=1k
+.param rsub=1k croute=20f
 Rsub vss vss1 {rsub}
 Cw_gate gate vss1 10f
 Cw_o1 o1 vss 30f
@@ -36,8 +36,8 @@ Cw_o2 o2 vss 21f
 Cw_out out vss 67f
 Cw_vbn vbn vss 20f
 Cw_vls vlsr vss 20f
-Cw_vcn vcn vss 20f
-Cw_vcp vcp vss 20f
+Cw_vcn vcn vss {croute}
+Cw_vcp vcp vss {croute}
 
 * PORTS
 * vsrc is the trim's reflection source and is silenced for the loop runs.

@@ -1,4 +1,4 @@
-.param rsub=1k
+.param rsub=1k croute=20f
 .subckt lna_analog vdd vdd1 vss vss1 in out iref b0 b1 b2 b3 c0 c1 c2
 
 * SIGNAL PATH
@@ -29,7 +29,8 @@ Cw_o2 o2 vss 21f  $ 30 um to the buffer (6 fF), plate of its 1 pF coupling (15 f
 Cw_out out vss 67f  $ 100 um to the output pad (20 fF), plate of the 5 pF output block (47 fF)
 Cw_vbn vbn vss 20f
 Cw_vls vls vss 20f
-Cw_vcn vcn vss 20f
-Cw_vcp vcp vss 20f
+* The cascode-gate routes, a parameter so that a review can sweep them
+Cw_vcn vcn vss {croute}
+Cw_vcp vcp vss {croute}
 
 .ends lna_analog

@@ -28,9 +28,9 @@ XMp2b out gcp xp xp sg13_lv_pmos w=36u l=0.13u ng=72
 * takes its bias through 20 kohm at this end, so that the route to lna_bias cannot move the match,
 * and is held by a small MIM of its own, whose value sets the match against the gain.
 Xrcn vcn gcn vss1 rhigh w=0.5u l=6u  $ 20 kohm, noise at the gate about 1/(w^2 C^2 R)
-Xccn gcn vss1 cap_cmim w=6u l=6u  $ 55 fF, S11 at slow_hot 0.5 dB inside the limit with a 0.03 nH ground
+Xccn gcn vss1 cap_cmim w=5u l=5u  $ 39 fF, S11 0.5 dB inside the limit at the slow corners with a 0.03 nH ground
 Xrcp vcp gcp vss1 rhigh w=0.5u l=6u
-Xccp gcp vdd1 cap_cmim w=6u l=6u
+Xccp gcp vdd1 cap_cmim w=5u l=5u
 
 * PMOS SELF-BIAS
 * Mp1 takes its DC from out through Xr1, so it absorbs the current difference between

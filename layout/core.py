@@ -591,7 +591,7 @@ def lna_stage1():
     # CASCODE GATE NETWORKS
     # The 20 kohm feed and the MIM of each cascode gate sit at the end of its strap, so the gate
     # net is the strap and a short Metal3 run. Each MIM has its Metal5 plate on the rail side.
-    gate_cap = 6
+    gate_cap = 5
     gate_r = 6
 
     # vcn: left of Mn1 and down under the stack, MIM plate to the vss1 spine

@@ -167,8 +167,24 @@ def split_parent(parent_text, cell_text):
     extra = []
     for pair in block_ports.values():
         extra += [node for node in pair if node not in outer and node not in extra]
-    text = "\n".join([f".subckt lna_blocks {' '.join(outer + extra)}", *lines, ".ends lna_blocks"])
+    text = "\n".join([*_top_params(parent_text), f".subckt lna_blocks {' '.join(outer + extra)}",
+                      *lines, ".ends lna_blocks"])
     return text, "Xdut " + " ".join(outer + extra) + " lna_blocks", block_ports
+
+
+def _top_params(text):
+    """The parent file's own .param lines (substrate and route loads), which its body reads."""
+    params = []
+    depth = 0
+    for line in text.splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif word == ".param" and depth == 0:
+            params.append(line.strip())
+    return params
 
 
 def drawn_view(cell_text):

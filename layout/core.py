@@ -192,8 +192,8 @@ def resistor_ends(device, x, y, rotated=False):
 # LNA_CAPBANK
 
 def lna_capbank():
-    UNIT_W = 2.0  # cap_cmim unit, um
-    UNIT_L = 2.0
+    UNIT_W = 2.2  # cap_cmim unit, um
+    UNIT_L = 2.2
     BITS = 3  # 2**BITS - 1 units, in groups of 1, 2 and 4
     SWITCH_W = 2.0  # bit-0 switch, um, doubled for each bit
     SWITCH_NG = 4

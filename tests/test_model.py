@@ -182,6 +182,8 @@ def test_split_parent_cuts_the_signal_path_only():
     original = [line.split()[0] for line in parent.splitlines() if line.startswith("X") and "lna_gate_inductor" not in line]
     assert order == original
     assert instance.split()[1:6] == ["vdd", "vdd1", "vss", "vss1", "out"] and " in " not in instance
+    # the parent's own parameters (substrate, route loads) come with its body
+    assert text.splitlines()[0].startswith(".param") and "rsub" in text.splitlines()[0]
 
 
 def test_split_parent_refuses_a_broken_chain():

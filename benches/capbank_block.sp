@@ -3,12 +3,15 @@ lna_capbank alone: capacitance and Q at out, 7 GHz, cap code 0 and code 7
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2
+.param vdd=1.2 lgnd=0.1n rgnd=0.05
 .include ../circuits/lna_capbank.spice
 
-* SUPPLY AND CODES
-Vdd vdd 0 dc {vdd}
-Vlow low 0 dc 0
+* SUPPLY, GROUND AND CODES
+* The switches return through vss1 and its bonds to the tester ground, as in the amplifier.
+Vdd vdd vss1 dc {vdd}
+Lgnd 0 vss1_pad {lgnd}
+Rgnd vss1_pad vss1 {rgnd}
+Vlow low vss1 dc 0
 
 * OUT AT THE STAGE-1 REST POINT
 * Each out is held at vdd/2 through 1 Mohm and driven by a 1 A AC current, so that
@@ -18,12 +21,12 @@ Vrest rest 0 dc {vdd/2}
 * CODE 0
 Rhold0 rest out0 1e6
 Iac0 0 out0 dc 0 ac 1
-Xcode0 vdd 0 out0 low low low lna_capbank
+Xcode0 vdd vss1 out0 low low low lna_capbank
 
 * CODE 7
 Rhold7 rest out7 1e6
 Iac7 0 out7 dc 0 ac 1
-Xcode7 vdd 0 out7 vdd vdd vdd lna_capbank
+Xcode7 vdd vss1 out7 vdd vdd vdd lna_capbank
 
 .control
 set num_threads=1

@@ -20,6 +20,12 @@ let margin_s2_p1 = @n.xdut.xs2.xmp1.nsg13_lv_pmos[vds] - @n.xdut.xs2.xmp1.nsg13_
 let margin_buf_f = @n.xdut.xbuf.xmf.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xmf.nsg13_lv_nmos[vdss]
 let margin_buf_s = @n.xdut.xbuf.xmsa.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xmsa.nsg13_lv_nmos[vdss]
 print istage1_ma istage2_ma ibuffer_ma itotal_ma vo1 vo2 replica_error_mv
+* stage-1 bias, which the stage-1 block bench takes at each corner
+let bias_vbn = v(xdut.vbn)
+let bias_vcn = v(xdut.vcn)
+let bias_vcp = v(xdut.vcp)
+let bias_vls = v(xdut.vls)
+print bias_vbn bias_vcn bias_vcp bias_vls
 print margin_s1_n1 margin_s1_n2 margin_s1_p2 margin_s1_p1
 print margin_s2_n1 margin_s2_n2 margin_s2_p2 margin_s2_p1 margin_buf_f margin_buf_s
 .endc

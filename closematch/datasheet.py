@@ -621,14 +621,15 @@ DIAGRAM = """\
             cascode and follower bias                     <-- b[3:0]
  clk, rst_n, sdi, load o---> lna_ctrl ---> b[3:0], c[2:0]
                              lna_ctrl ---> sdo
- vdd, vdd1 ---> lna_decap: 22 pF on each rail, 59 pF behind 6.5 ohm
+ vdd, vdd1 ---> lna_decap: 22 pF on each rail to vss, vss1, 59 pF behind 6.5 ohm
 ```"""
 
 PIN_HEADER = ["Pin", "Type", "Direction", "Range"]
 PINS = [
     ["vdd", "supply", "input", "1.08 to 1.32 V, stage 2, buffer, bias and trim register"],
     ["vdd1", "supply", "input", "1.08 to 1.32 V, stage 1 alone, at the level of vdd"],
-    ["vss", "ground", "", "0 V"],
+    ["vss", "ground", "", "0 V, return of stage 2, the buffer, the bias and the trim register"],
+    ["vss1", "ground", "", "0 V, return of stage 1, its cap bank and the vdd1 decoupling, bonded apart from vss"],
     ["in", "RF", "input", "6 to 8 GHz from 50 ohm, no DC on the pin"],
     ["out", "RF", "output", "into 50 ohm, no DC on the pin"],
     ["iref", "analog", "input", "20 uA into the pin"],
@@ -641,7 +642,7 @@ PINS = [
 
 REGISTER_HEADER = ["Shift position", "Field", "Reset", "Function"]
 REGISTER = [
-    ["1st to 4th bit", "bias_code[3:0], bit 3 first", "8", "stage-1 current trim, the DAC adds code/32 of iref to 24/32"],
+    ["1st to 4th bit", "bias_code[3:0], bit 3 first", "8", "stage-1 current trim, the DAC adds code/32 of iref to 20/32"],
     ["5th to 7th bit", "cap_code[2:0], bit 2 first", "4", "units of 1, 2 and 4 Cu switched onto the stage-1 load"],
 ]
 

@@ -25,7 +25,7 @@ decoupling of both supplies, which reach it through bond wires.
  iref o---> lna_bias: trim DAC, stage-1 replica and error amplifier,
             cascode and follower bias                     <-- b[3:0]
  clk, rst_n, sdi, load o---> lna_ctrl: trim register ---> b[3:0], c[2:0], sdo
- vdd, vdd1 ---> lna_decap: 22 pF on each rail, 59 pF behind 6.5 ohm
+ vdd, vdd1 ---> lna_decap: 22 pF on each rail to vss, vss1, 59 pF behind 6.5 ohm
 ```
 
 The circuits are hand-written SPICE under `circuits/`, one block a file, and the testbenches

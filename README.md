@@ -118,11 +118,26 @@ The plot is made by `make plots` from the typical runs of `make typ` on the extr
 | lna_bias | 141.8 x 71.8 | 10,174 | `signoff/lna_bias.toml`, SIGNOFF PASS |
 
 Each configuration of kind analog checks zero DRC errors in the kit's deck, an LVS match and
-the extraction, and holds one row on its block alone (the stage gain, the bank's reach and the
-replica's error from vdd/2 at every corner). `make core` draws the three blocks, extracts them
-with `signoff extract` and merges each device's fingers into m copies (`layout/fingers.py`),
-which simulates exactly as the fingers do at about a thirtieth of the CPU time. lna_stage2,
-lna_buffer and lna_decap are not drawn yet.
+the extraction, and holds one row on its block alone: the stage gain at typical, the bank's
+reach and the replica's error from vdd/2 at every corner. Each block bench loads its block as
+the amplifier does. Stage 1 sits behind the product's gate inductor, with its bias at each
+corner's trimmed rest point through the bias generator's output impedance and route, and every
+block returns through its ground bonds.
+
+`make core` draws the three blocks, extracts them with `signoff extract` and merges each
+device's fingers into m copies (`layout/fingers.py`), which runs the trim nine times and the
+sparam bench forty times faster at typical. The merge keeps each device's small-signal
+behaviour: at typical the sparam bench gives the same S21, S11 and mu to five digits, and
+Re(Zin) at 7 GHz to seven (33.55542 ohm), on Magic's netlist of a device a finger and on the
+merged one. It does not keep every mismatch draw. As the design review read the kit's mismatch
+model, a merged device's threshold and mobility draws are averaged over its m copies as they
+would be over the fingers, but its width and length draws are shared by the copies rather than
+drawn a finger at a time (sigma of the replica-to-Mn1 ratio 5.5 % merged against 4.7 % finger by
+finger, in that review's run). We ran the istage1 row once on Magic's netlist (`signoff sim
+signoff/closematch_lna.toml trim -D merged= --corner typical,slow_hot,fast_cold`, ten samples
+at each): the error is -1.60 to 2.07 %, against -1.59 to 1.66 % merged. The two netlists number their
+devices differently, so the samples are not the same parts. lna_stage2, lna_buffer and lna_decap
+are not drawn yet.
 
 ![lna_stage1](doc/lna_stage1.png) ![lna_capbank](doc/lna_capbank.png) ![lna_bias](doc/lna_bias.png)
 
@@ -166,6 +181,24 @@ Other targets:
 The Python packages are numpy, scipy, scikit-rf, matplotlib and gdstk from PyPI, and pytest
 for the tests. All of them are served by the registry, so nothing stands in for another.
 
+## Pins
+
+| Pin | Type | Function |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V, stage 2, the buffer, the bias and the trim register |
+| vdd1 | supply | stage 1 alone, at the level of vdd |
+| vss | ground | return of stage 2, the buffer, the bias and the trim register |
+| vss1 | ground | return of stage 1, its cap bank and the vdd1 decoupling, bonded apart from vss |
+| in | RF input | 6 to 8 GHz from 50 ohm, no DC on the pin |
+| out | RF output | into 50 ohm, no DC on the pin |
+| iref | analog input | 20 uA into the pin |
+| clk, rst_n, sdi, load | digital input | the trim register's clock, reset, serial data and load |
+| sdo | digital output | the trim register's serial output |
+
+vss and vss1 each reach the board's ground through several bonds or a downbond (0.1 nH and
+0.05 ohm in every bench). The substrate joins them on chip, which the parent models as 1 kohm
+(design note on the split ground).
+
 ## Production trim
 
 The trim runs at 27 C and 1.2 V on the part's process. It steps the 4-bit bias code by halving
@@ -173,6 +206,11 @@ until the stage-1 supply current (vdd1, from a transient) is nearest its target 
 steps the 3-bit cap code for the deepest S11 at 7 GHz. Both codes are then held at the corner's
 supply and temperature. Every RF bench runs this procedure itself from
 `benches/production_trim.spice`.
+
+The bias DAC adds code/32 of iref to a fixed 20/32, so code 12 gives iref. The nominal codes
+are 9 (tt), 10 (ss) and 7 (ff). Over 30 mismatch samples at each process they span 6 to 11, 7 to
+12 and 4 to 9, at least three codes from either end (`python3 -m closematch.review codes` on the
+30-sample trim of `make review`). The trim picks cap code 0 in every sample.
 
 ## Trim register and macro top
 

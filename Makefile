@@ -4,8 +4,30 @@ CONFIG := signoff/closematch_lna.toml
 CORNER ?= typical
 
 .PHONY: all tables typ plots explore trim compression-long review draw core pictures model spread datasheet test signoff check clean ctrl top
+.DELETE_ON_ERROR:
 
 all: tables typ
+
+# CORNERS
+# CORNER takes a corner of the configuration, or a process alone (tt, ss, ff), which runs that
+# process's corner at the trim condition of 27 C and 1.2 V.
+CORNER_typical := typical
+CORNER_slow_hot := slow_hot
+CORNER_fast_cold := fast_cold
+CORNER_slow_cold := slow_cold
+CORNER_tt := typical
+CORNER_ss := slow_hot
+CORNER_ff := fast_cold
+CORNERS := typical slow_hot fast_cold slow_cold tt ss ff
+TRIM_CONDITION := --at temp=27 --at vdd=1.2
+SIM_CORNER = $(strip --corner $(CORNER_$(CORNER)) $(if $(filter tt ss ff,$(CORNER)),$(TRIM_CONDITION)))
+
+# A wrong name must stop make before anything is drawn or a run's folder is emptied.
+ifneq ($(filter trim model,$(MAKECMDGOALS)),)
+ifeq ($(CORNER_$(CORNER)),)
+$(error CORNER=$(CORNER) is none of $(CORNERS))
+endif
+endif
 
 tables:
 	$(PYTHON) -m closematch.tables --out build/tables --jobs 2
@@ -33,11 +55,10 @@ explore:
 	$(PYTHON) -m closematch.explore --plan random --ranges cascode --seed 3 --count 100 --jobs 3
 	$(PYTHON) -m closematch.explore --summary build/explore/large_1 build/explore/small_2 build/explore/cascode_3
 
-# The trim runs at 27 C and 1.2 V, so CORNER may also name the process alone.
-TRIM_CORNER = $(patsubst tt,typical,$(patsubst ss,slow_hot,$(patsubst ff,fast_cold,$(CORNER))))
-
+# The trim sets 27 C and 1.2 V itself, and the run is held there too, so that signoff names
+# the condition that was trimmed rather than the corner's own.
 trim: core
-	signoff sim $(CONFIG) trim --corner $(TRIM_CORNER) --samples 0
+	signoff sim $(CONFIG) trim --corner $(CORNER_$(CORNER)) $(TRIM_CONDITION) --samples 0
 
 # The compression measurement with each tone power held for 3 us, so that the self-bias loops
 # settle fully. No CI row: about an hour of CPU.
@@ -45,36 +66,25 @@ compression-long: core
 	signoff sim $(CONFIG) compression_long --corner typical --out build/compression_long \
 	  --at tone_levels=5 --at tone_hold=3u --at tone_p2=-30 --at tone_p3=-26 --at tone_p4=-24 --at tone_p5=-22
 
-# Design-review runs that are no CI row: ten samples at typical and slow_cold, the
-# ff, 85 C, 1.32 V crossing on two samples, start-up behind a 100 pF port block, and the
-# crossings of review/crossings.toml with the op bench (schematic, for its device probes) and
-# the S-parameters (drawn core). A missed row makes signoff sim exit non-zero, which must not
-# stop the other crossings, so only the op runs stop the loop.
-CROSSINGS := ff_hot_low ss_cold_high ss_bcs ff_wcs
-
+# Design-review runs that are no CI row, listed in closematch/review.py
 review: core
-	signoff sim $(CONFIG) op --schematic --corner typical --samples 10 --out build/review/op_typical
-	signoff sim $(CONFIG) op --schematic --corner slow_cold --samples 10 --out build/review/op_slow_cold
-	signoff sim $(CONFIG) op --schematic --corner fast_cold --at temp=85 --samples 2 --out build/review/op_ff_hot
-	signoff sim $(CONFIG) startup --corner slow_hot --at cblock=100p --out build/review/startup_100p
-	@for corner in $(CROSSINGS); do \
-	  signoff sim review/crossings.toml op --schematic --corner $$corner --out build/review/op_$$corner || exit 1; \
-	  signoff sim review/crossings.toml sparam --corner $$corner --out build/review/sparam_$$corner; \
-	done
+	$(PYTHON) -m closematch.review --jobs 2
 
 # PCells are drawn by $(PYTHON_EXE), a Python with KLayout's module. Each block is then
 # extracted by signoff and its fingers merged for the models configuration. The layout faults
 # rebuild with draw alone, since the extraction refuses a layout that does not match.
-draw:
-	$(PYTHON) layout/core.py
-
 DRAWN := lna_capbank lna_stage1 lna_bias
 
-core: draw
-	@for cell in $(DRAWN); do \
-	  signoff extract signoff/$$cell.toml $$cell && \
-	  $(PYTHON) layout/fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
-	done
+draw: $(DRAWN:%=build/gds/%.gds)
+
+core: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/gds/%.gds: layout/core.py layout/pcell.py
+	$(PYTHON) layout/core.py $*
+
+build/extracted/%.merged.spice: build/gds/%.gds circuits/%.spice signoff/%.toml layout/fingers.py
+	signoff extract -j 1 signoff/$*.toml $*
+	$(PYTHON) layout/fingers.py build/extracted/$*.spice $@
 
 pictures: core
 	$(PYTHON_EXE) layout/picture.py build/gds/lna_capbank.gds doc/lna_capbank.png
@@ -88,10 +98,10 @@ ctrl:
 top: ctrl
 	$(PYTHON) -m closematch.netlist build/lna_ctrl/lna_ctrl.v --out build/lna_ctrl/lna_ctrl.spice
 
-# The two-port model against the whole amplifier at one corner (typical, slow_hot, fast_cold
-# or slow_cold). Its record is build/model/CORNER/spec/model/CORNER/model.json.
+# The two-port model against the whole amplifier at one corner. Its record is
+# build/model/CORNER/spec/model/RUN/model.json, where RUN is the corner and any condition set.
 model: core
-	signoff sim $(CONFIG) model -j 1 --corner $(CORNER) --out build/model/$(CORNER)
+	signoff sim $(CONFIG) model -j 1 $(SIM_CORNER) --out build/model/$(CORNER)
 
 # The model's spread of NF and S11 at 7 GHz over 20 trimmed mismatch samples at typical, with
 # the whole amplifier run on the same seeds, into a committed record. No CI row, about 9 minutes

@@ -41,6 +41,7 @@ MAX_FINGERS = 100  # sg13_lv MOS PCell limit; a wider device is several instance
 # HELPERS
 
 _made = {}
+_folder = PCELLS
 
 
 def pcell(device, **params):
@@ -50,8 +51,8 @@ def pcell(device, **params):
     params = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
     name = re.sub(r"[^A-Za-z0-9_]", "p", "_".join([device, *(f"{key}{params[key]}" for key in sorted(params))]))
     if name not in _made:
-        PCELLS.mkdir(parents=True, exist_ok=True)
-        path = PCELLS / f"{name}.gds"
+        _folder.mkdir(parents=True, exist_ok=True)
+        path = _folder / f"{name}.gds"
         python = os.environ.get("PYTHON_EXE")
         if not python:
             sys.exit("core.py: PYTHON_EXE (a Python with the klayout module) is not set")
@@ -1137,12 +1138,17 @@ BLOCKS = {"lna_capbank": lna_capbank, "lna_stage1": lna_stage1, "lna_bias": lna_
 
 
 def main():
+    global _folder
     parser = argparse.ArgumentParser(description="Draw the closematch_lna core blocks.")
     parser.add_argument("blocks", nargs="*", help=f"blocks to draw (default: {' '.join(BLOCKS)})")
     names = parser.parse_args().blocks or list(BLOCKS)
     for name in names:
         if name not in BLOCKS:
             parser.error(f"no block {name}")
+    # Each block keeps its PCells in a folder of its own, so that blocks drawn at once by
+    # make -j never read a file that another is writing.
+    for name in names:
+        _folder = PCELLS / name
         write(BLOCKS[name]())
 
 

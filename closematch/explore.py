@@ -412,6 +412,11 @@ def main(argv=None):
         if name not in BASE:
             parser.error(f"{name} is not a parameter of the chain")
         BASE[name] = float(value)
+    try:
+        spice.kit()
+    except spice.SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     root = Path(arguments.out) / (arguments.plan if arguments.plan != "random" else f"{arguments.ranges}_{arguments.seed}")
     root.mkdir(parents=True, exist_ok=True)
     tasks = [(index, point, str(root)) for index, point in enumerate(points(arguments.plan, arguments.count, arguments.seed, arguments.ranges))]

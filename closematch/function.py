@@ -87,7 +87,7 @@ def function_deck(header, cells, control, bias_code, cap_code, vdd):
         "closematch_lna from power-up, trimmed codes shifted into lna_ctrl, 7 GHz tone gain",
         f".include {header}",
         f".include {cells}",
-        f".include {netlist.CELLS}",
+        f".include {netlist.kit_library()}",
         f".include {control}",
         f".include {ROOT / 'circuits' / 'lna_gate_inductor.spice'}",
         f".include {ROOT / 'circuits' / 'lna_analog.spice'}",
@@ -187,7 +187,7 @@ def main(argv=None):
             raise FunctionError(f"{missing[0]} is not set; signoff runs this bench")
         figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                       arguments.control, float(os.environ["SIGNOFF_VDD"]))
-    except (FunctionError, spice.SpiceError, tone.ToneError) as error:
+    except (FunctionError, netlist.NetlistError, spice.SpiceError, tone.ToneError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -3,11 +3,6 @@ import re
 import subprocess
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
-OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
-
 # CORNERS
 # name: (process, vdd, temp, passives), as in the locked limits
 CORNERS = {
@@ -22,18 +17,26 @@ class SpiceError(RuntimeError):
     pass
 
 
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT (the folder that holds the ihp-sg13g2 kit) is not set")
+    return Path(root) / "ihp-sg13g2"
+
+
 def model_lines(process="tt", passives="typ", mismatch=False):
     end = "_mismatch" if mismatch else ""
+    models = kit() / "libs.tech" / "ngspice" / "models"
     return [
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{end}",
-        f".lib {MODELS}/cornerRES.lib res_{passives}{end}",
-        f".lib {MODELS}/cornerCAP.lib cap_{passives}{end}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}{end}",
+        f".lib {models}/cornerRES.lib res_{passives}{end}",
+        f".lib {models}/cornerCAP.lib cap_{passives}{end}",
     ]
 
 
 def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi '{path}'" for path in sorted(OSDI.glob("*.osdi"))]
+    lines += [f"osdi '{path}'" for path in sorted((kit() / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

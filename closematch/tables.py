@@ -252,6 +252,7 @@ def at_gm_id(table, length, gm_id, vds=0.3):
 # COMMANDS
 
 def generate(out=OUT, jobs=2, devices=DEVICES, processes=PROCESSES, temps=TEMPS):
+    spice.kit()  # stops here without PDK_ROOT, before any folder is made
     out = Path(out)
     cases = [(device, process, temp) for device in devices for process in processes for temp in temps]
 

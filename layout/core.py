@@ -1145,6 +1145,8 @@ def main():
     for name in names:
         if name not in BLOCKS:
             parser.error(f"no block {name}")
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("core.py: PDK_ROOT (the folder that holds the ihp-sg13g2 kit) is not set")
     # Each block keeps its PCells in a folder of its own, so that blocks drawn at once by
     # make -j never read a file that another is writing.
     for name in names:

@@ -56,7 +56,7 @@ def test_shift_register_shifts_at_transistor_level(tmp_path):
     deck = "\n".join([
         "shift2 at transistor level",
         *spice.model_lines(),
-        f".include {netlist.CELLS}",
+        f".include {netlist.kit_library()}",
         netlist.to_spice(shift2()),
         "Xdut clk rst_n d q1 q0 vdd 0 shift2",
         "vdd vdd 0 1.2",

@@ -153,3 +153,12 @@ def test_kit_nmos_point(tmp_path):
         np.interp(figures["vgs"], table["vgs"], table["fug"]), rel=0.02
     )
     assert math.isfinite(figures["vdsat"]) and 0 < figures["vdsat"] < figures["vgs"]
+
+
+def test_no_kit_stops_the_tables(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError, match="PDK_ROOT"):
+        spice.kit()
+    assert tables.main(["--out", str(tmp_path / "tables")]) == 1
+    assert capsys.readouterr().err.strip().count("\n") == 0
+    assert not (tmp_path / "tables").exists()

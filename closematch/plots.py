@@ -9,6 +9,20 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from closematch import rf  # noqa: E402
 
+# The committed PNG must come out byte for byte from the same runs, so the style ignores any
+# matplotlibrc, the font is the one that matplotlib ships, and no version or date is written.
+STYLE = {
+    "font.family": "DejaVu Sans",
+    "text.hinting": "default",
+    "text.antialiased": True,
+    "svg.hashsalt": "closematch",
+}
+METADATA = {
+    ".png": {"Software": None},
+    ".svg": {"Date": None, "Creator": None},
+    ".pdf": {"CreationDate": None, "Creator": None, "Producer": None},
+}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m closematch.plots")
@@ -24,6 +38,8 @@ def main(argv=None):
         print(f"closematch.plots: {error}", file=sys.stderr)
         return 1
 
+    plt.style.use("default")
+    plt.rcParams.update(STYLE)
     figure, (gain, noise) = plt.subplots(2, 1, figsize=(6, 5.5))
     ghz = network.f / 1e9
     gain.plot(ghz, rf.s21_db(network), label="S21")
@@ -48,7 +64,7 @@ def main(argv=None):
 
     figure.tight_layout()
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.out, dpi=90)
+    figure.savefig(arguments.out, dpi=90, metadata=METADATA.get(Path(arguments.out).suffix.lower()))
     return 0
 
 

@@ -143,22 +143,28 @@ python3 -m pip install -e ".[test]" && make typ
 python3 -m pip install -e ".[test]" && make check
 ```
 
+`make typ` prints `Error 1 (ignored)` after its S-parameter run. signoff sim exits non-zero when
+a row misses its limit, here s21, which is open in `signoff/pending`, and the Makefile goes on to
+the noise run. Every row is reported "on the schematic" although stage 1, the cap bank and the
+bias generator are extracted, because signoff calls the view schematic while any block of the
+amplifier (lna_stage2, lna_buffer and lna_decap here) is simulated from its schematic.
+
 Other targets:
 
 | Target | Job |
 |---|---|
 | `make tables` | gm/ID, fT, Vdsat and gm ro tables of sg13_lv_nmos and sg13_lv_pmos into `build/tables` |
 | `make explore` | the sizing map of the whole chain with ideal bias, about 20 minutes on three jobs |
-| `make draw` | the layouts of the drawn blocks into `build/gds` |
-| `make core` | draw, extract and merge the drawn blocks for the benches |
+| `make draw` | the layouts of the drawn blocks into `build/gds`, redrawn after a change to `layout/core.py` or `layout/pcell.py` |
+| `make core` | draw, extract and merge the drawn blocks for the benches, each block again only when its layout, schematic or configuration has changed |
 | `make pictures` | the PNGs of the drawn blocks in `doc/` |
-| `make trim CORNER=ss` | the production trim at 27 C and 1.2 V on that process (tt, ss, ff) or corner's process, printing both codes and S11 at every cap code |
+| `make trim CORNER=ss` | the production trim at 27 C and 1.2 V on the process of a corner (typical, slow_hot, fast_cold, slow_cold) or on tt, ss or ff, printing both codes and S11 at every cap code |
 | `make compression-long` | compression with each power held for 3 us, outside CI |
-| `make review` | the design-review runs that are no CI row, the crossings of `review/crossings.toml` among them |
+| `make review` | the design-review runs that are no CI row, the crossings of `review/crossings.toml` among them, into `build/review`. It fails only on a run that gave no figures, not on a missed row |
 | `make test` | the pytest suite |
 | `make ctrl` | the synthesis step of lna_ctrl's flow alone, into `build/lna_ctrl/lna_ctrl.v` |
 | `make top` | that netlist as a subcircuit of the kit's cell SPICE, for the macro top |
-| `make model CORNER=typical` | the two-port model against the whole amplifier at one corner |
+| `make model CORNER=typical` | the two-port model against the whole amplifier at one corner, or at 27 C and 1.2 V on tt, ss or ff |
 | `make spread` | the model's NF and S11 spread over 20 trimmed mismatch samples at typical, with the whole amplifier on the same seeds, into `doc/records/model_spread.json` |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last whole `signoff run` and the spread record |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |

@@ -55,6 +55,7 @@ def runs():
     yield "istage1_merged", [CONFIG, "trim", "--corner", "typical,slow_hot,fast_cold"], {"istage1"}
     yield "sparam_unmerged", [CONFIG, "sparam", "-D", "merged=", "--corner", "typical"], None
     yield "sparam_merged", [CONFIG, "sparam", "--corner", "typical"], None
+    yield "sparam_schematic", [CONFIG, "sparam", "--schematic", "--corner", "typical"], None
 
 
 # JUDGEMENT

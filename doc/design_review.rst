@@ -8,8 +8,8 @@ finding below names the test or run that covers it in this project, with what th
 
 The figures of the first two tables are those of the first circuit, from the schematic
 (sg13_lv transistors, kit passives, estimated wire loads), made by ``signoff sim`` or
-``signoff run`` on ``signoff/closematch_lna.toml``. The last table holds the present design,
-with stage 1, the cap bank and the bias generator drawn and extracted. The runs that are not
+``signoff run`` on ``signoff/closematch_lna.toml``. The last two tables hold the drawn core, with
+stage 1, the cap bank and the bias generator drawn and extracted. The runs that are not
 CI rows are made by ``make review`` and were run once for these tables.
 
 .. list-table::
@@ -206,7 +206,8 @@ short simulations of the chain under ideal bias, and an exploration of the whole
 Cases 13 to 26 are theirs. Case T is a slip of a make target found on the way. Figures are from
 the extracted core (stage 1, the cap bank and the bias generator drawn and extracted, stage 2,
 the buffer and the decoupling schematic), made by ``signoff run signoff/closematch_lna.toml`` on
-the tree that carries this table, unless a row names another run.
+the tree of that review, before the split ground, unless a row names another run. They were not
+run again for the present design.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +334,155 @@ the tree that carries this table, unless a row names another run.
      - The target maps tt, ss and ff to typical, slow_hot and fast_cold, since the trim runs at
        27 C and 1.2 V on the named process.
      - ``make trim CORNER=ss`` runs at slow_hot.
+
+Review of the drawn core
+------------------------
+
+The landed design was read again with its core drawn, with short simulations to show each case
+(cases 27 to 34), and a reviewer then worked the plan's third edition by hand (cases 35 to 40).
+Case M collects what a new user met in the make targets. Figures are from the extracted core
+(stage 1, the cap bank and the bias generator drawn and extracted), with each ground pin
+returned through 0.1 nH and 0.05 ohm, unless a row names another view. The CI rows are from
+``signoff run signoff/closematch_lna.toml`` on the tree that carries this table. The review runs
+are those of ``make review``, run once for this table, and ``python3 -m closematch.review rows``
+prints their tables from the run folders under ``build/review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - 27
+     - No bench had a ground return. With the macro's one vss returned through 30 pH and
+       0.2 ohm mu fell to 0.26, and with 0.25 nH a kick set off a steady 1.39 GHz oscillation.
+       The input and output currents shared one return around 34 to 41 dB of gain below the
+       band.
+     - serious
+     - Each ground pin is returned through 0.1 nH and 0.05 ohm in every bench. Stage 1, its cap
+       bank and the vdd1 decoupling moved to a second ground pin, vss1, and the parent joins
+       vss and vss1 through the substrate, 1 kohm from the kit's substrate resistivity and the
+       tap spacing (design note on the split ground).
+     - Rows mu and mu_low with the ground network at every corner: mu 1.84, 2.10, 1.65 and 1.87, mu_low 1.023, 1.026, 1.019 and 1.020 at typical, slow_hot, fast_cold and slow_cold. Review runs with
+       0.3 nH on each ground and the substrate at a third (333 ohm): mu 2.22, 2.46 and 1.98 at
+       typical, slow_hot and fast_cold, and 1.018 to 1.025 below 1 GHz. The ground inductance
+       swept from 0 to 0.5 nH at typical never takes mu below 1 (1.64 to 2.23). mu holds down to
+       20 ohm of substrate (1.48) and fails at 10 ohm (0.61). A kick of 149 mV peak to peak at
+       the output decays to 0.21 uV over 300 ns (-117 dB).
+   * - 28
+     - The model cascades the circuit's own two-ports, so it cannot disagree with it.
+     - serious
+     - Taken by the issue on the model's own equations (issue 14).
+     - Not run here.
+   * - 29
+     - S11 at the slow corners rested on the 20 fF estimate of the route to the undecoupled
+       cascode gates. With 40 fF it failed the row (-7.87 dB at slow_hot).
+     - serious
+     - Each cascode gate takes its bias through 20 kohm of rhigh at the stage end and is held by
+       a 39 fF MIM to its own rail (design note on the cascode-gate isolation).
+     - Review run at both slow corners and with the opposite passive corners, with 20 and 80 fF
+       of route and 0.03 and 0.1 nH on each ground: the route moves S11 by less than 0.001 dB,
+       and the least margin to -8 dB is 0.60 dB (ss, 0 C, wcs passives, 0.03 nH). Row s11 at
+       the four corners: -10.11, -9.11, -10.24 and -9.35 dB.
+   * - 30
+     - The block benches did not load their blocks as the amplifier does: ideal sources on the
+       stage-1 cascode gates, a 2.6 nH gate inductor, a superseded 0.75 um sink on vls.
+     - minor
+     - The stage-1 bench takes the product's gate inductor and each corner's trimmed rest point
+       through the bias generator's output impedance (read from an AC run of lna_bias at code 9)
+       and the route. The bias bench loads vls with the 0.5 um sink and the cascode gates with
+       their networks. Every block bench returns through its ground bonds, and the three
+       configurations write out the typical corner's res, cap and hbt.
+     - ``signoff run`` of the three analog configurations, each SIGNOFF PASS: stage-1 gain
+       2.65 dB at typical (window 1 to 4 dB; 0.6 dB at slow_hot on the schematic, the open s21
+       row's shortfall), replica error -9.0 to 9.7 mV, bank reach 25.9 to 32.7 fF.
+   * - 31
+     - Merged fingers share their width and length draws, while the README said that the merge
+       simulates exactly as the fingers. At ff the nominal bias code was 3, and 2 of 30 samples
+       reached code 0.
+     - moderate
+     - The README says what the merge keeps and what it does not. The DAC has 20 fixed units,
+       so code 12 gives iref and the nominal codes are 9 (tt), 10 (ss) and 7 (ff).
+     - istage1 on Magic's netlist, ten samples at each of its three corners: -1.60 to 2.07 %, against -1.59 to 1.66 % merged.
+       sparam at typical gives the same S21, S11 and mu to five digits on both. Trim with 30
+       samples at each process: codes 6 to 11 (tt), 7 to 12 (ss) and 4 to 9 (ff), cap code 0 in
+       every sample.
+   * - 32
+     - The second edition's 12.6 dB at slow_hot was an artefact of servos beyond the rails.
+     - serious
+     - Taken by the issue on the gain at typical (issue 13), with the out-of-reach records.
+     - Not run here.
+   * - 33
+     - Compression bounds the gain at typical.
+     - serious
+     - Issue 13.
+     - Not run here.
+   * - 34
+     - The extracted stage 1 costs 2.9 dB of S21 against its schematic.
+     - serious
+     - Taken by the issue on the drawn stage 1 (issue 12).
+     - Not run here. With the ground network the gap at typical is 2.82 dB at 8 GHz (8.61 dB on the schematic, 5.79 dB extracted, sparam).
+   * - 35
+     - A model without the cascode-gate network computes the held-gate match.
+     - serious
+     - Issue 14.
+     - Not run here.
+   * - 36
+     - A shunt element heavy enough to hide 60 fF of route holds the cascode gates like 300 fF
+       and costs about 1.5 dB of S11 at slow_hot.
+     - serious
+     - A series rhigh of 20 kohm at the stage end of vcn and vcp, with no shunt beyond the
+       gate's own 39 fF MIM (case 29).
+     - The review runs of case 29.
+   * - 37
+     - Out of reach was shown for S21 at 8 GHz at slow_hot only.
+     - serious
+     - Issue 13.
+     - Not run here.
+   * - 38
+     - Compression was budgeted on the extracted gain, while the specification takes it from
+       the schematic.
+     - serious
+     - Issue 13.
+     - Not run here.
+   * - 39
+     - The plan's 5 pF input block, against the landed 2 pF.
+     - moderate
+     - Issue 13 (the plan's text). The circuit keeps 2 pF.
+     - Not run here.
+   * - 40
+     - A design hardened for a low substrate resistance may keep mu above 1 with stage 1 wrongly
+       on vss, so mu cannot catch that fault.
+     - moderate
+     - Project row vss1_share: the current out of the vss1 bond over stage 1's supply current,
+       0.95 to 1.05, from the power bench.
+     - vss1_share reads 1.0001 to 1.0002 at the four corners. The planted fault_shared_ground (stage 1 on vss) is caught by it:
+       FAULT_RESULT.
+   * - M
+     - The make targets, as a new user meets them on a fresh clone: every simulation redrew
+       all 69 PCells, a wrong CORNER was refused only after the last run's folder was emptied,
+       trim and model took different corner names, the trim named the wrong condition,
+       ``make review`` exited 1 after finishing, a missing PDK_ROOT gave a silent fallback or a
+       traceback, ``make typ``'s ignored error and schematic label went unexplained, and the
+       plot and picture generators changed the committed PNGs on every run.
+     - minor
+     - The drawing and extraction are file targets of their sources, so an unchanged block is
+       neither redrawn nor extracted again. CORNER is checked when the Makefile is read, and
+       trim and model take the same names (the four corners, or tt, ss and ff at 27 C and
+       1.2 V). The trim is run at 27 C and 1.2 V, so that signoff names that condition.
+       ``make review`` runs every run, fails only on a run that gave no figures, and ends with
+       where they are. A missing PDK_ROOT stops with one line. The README explains
+       ``make typ``'s ignored error and the view label. The plot and picture generators fix
+       their style, fonts and metadata.
+     - A second ``make core`` does nothing (0.005 s), and ``make trim CORNER=ss`` takes 7 s
+       against 47 s. ``make trim CORNER=nokit`` stops at once with exit 2 and leaves no folder.
+       ``make model CORNER=ss`` runs. ``make review`` ran to its end with exit 0, with four
+       crossings listed as finished with a row missed, and it failed when a merged netlist was
+       moved away. ``make plots`` and ``make pictures`` run twice gave identical files (cmp).
+       Unit tests of the review runner's judgement and of the missing PDK_ROOT.
 
 Crossings
 ---------

@@ -38,37 +38,40 @@ are the Python package `closematch`.
 
 ## Results
 
-All figures come from `signoff run signoff/closematch_lna.toml` on this tree, which ends
-SIGNOFF OPEN, with stage 1, the cap bank and the bias generator drawn and simulated from their
+All figures in this section come from one run of `signoff run signoff/closematch_lna.toml` on
+this tree, with stage 1, the cap bank and the bias generator drawn and simulated from their
 extraction (Magic, capacitance only). Stage 2, the buffer and lna_decap are still schematic,
 with estimated wire loads and the bottom plates of their cap_cmim (0.8 % plus 7 fF, which the
-kit's model leaves out). This view is called the extracted core below. Every RF bench feeds
-each supply through 1 nH and 0.2 ohm and runs the production trim first. The limits are the
-specification's.
+kit's model leaves out). This view is called the extracted core below, although signoff labels
+it schematic while any block is. Every RF bench feeds each supply through 1 nH and 0.2 ohm,
+returns each ground pin through 0.1 nH and 0.05 ohm, and runs the production trim first. The
+limits are the specification's, and each figure is the nominal run of its corner unless the row
+says samples.
 
 | Row | Limit | typical | slow_hot | fast_cold | slow_cold | View | Status |
 |---|---|---|---|---|---|---|---|
-| S21, lowest from 6 to 8 GHz (dB) | at least 11 | 6.61 | 1.24 | 9.03 | 3.21 | extracted core | missed, pending |
-| NF at 7 GHz (dB) | at most 4.5 | 3.98 | 6.16 | 3.43 | 4.77 | extracted core | missed at the slow corners, pending |
-| S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -9.04 | -8.06 | -9.40 | -8.10 | extracted core | met |
-| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -20.47 | | | | extracted core | met |
-| Stability factor mu, 1 to 20 GHz | above 1 | 1.31 | 1.49 | 1.23 | 1.34 | extracted core | met |
-| Stage-1 current after trim, 10 samples each (%) | within 4 | -1.2 to 1.8 over typical, slow_hot and fast_cold | | | | extracted core | met |
-| Power at 1.2 V and 27 C (mW) | at most 22 | 9.77 | 9.00 | 10.65 | 9.15 | extracted core | met |
-| Model S21 less transistor S21 at 7 GHz (dB) | within 1 | -0.05 | -0.02 | -0.07 | -0.03 | model | met |
-| Tone gain of the macro top from power-up, codes loaded through lna_ctrl, 7 GHz (dB) | at least 11 | 10.26 | 4.98 | 12.66 | 6.93 | extracted core, lna_ctrl in kit cells | missed but fast_cold, pending |
-| Bias loop phase margin (deg) | at least 45 | 59.6 | 70.3 | 59.1 | 66.2 | extracted core | met |
+| S21, lowest from 6 to 8 GHz (dB) | at least 11 | 5.79 | 0.44 | 8.28 | 2.24 | extracted core | missed, pending |
+| NF at 7 GHz (dB) | at most 4.5 | 4.09 | 6.41 | 3.42 | 5.03 | extracted core | missed at the slow corners, pending |
+| S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -10.11 | -9.11 | -10.24 | -9.35 | extracted core | met |
+| Input 1 dB compression at 7 GHz (dBm) | at least -22 | -19.45 | | | | extracted core | met |
+| Stability factor mu, 1 to 20 GHz | above 1 | 1.84 | 2.10 | 1.65 | 1.87 | extracted core | met |
+| Stage-1 current after trim, 10 samples at each process (%) | within 4 | -1.59 to 1.66 over tt, ss and ff | | | | extracted core | met |
+| Power at 1.2 V and 27 C on the corner's process (mW) | at most 22 | 9.77 | 8.99 | 10.65 | 9.15 | extracted core | met |
+| Model S21 less transistor S21 at 7 GHz (dB) | within 1 | 0.26 | 0.17 | 0.31 | 0.18 | model | met |
+| Tone gain of the macro top from power-up, codes loaded through lna_ctrl, 7 GHz (dB) | at least 11 | 9.43 | 4.22 | 11.90 | 5.96 | extracted core, lna_ctrl in kit cells | missed but at fast_cold, pending |
+| Bias loop phase margin (deg) | at least 45 | 60.8 | 70.4 | 60.9 | 66.1 | extracted core | met |
 | Stage-2 loop phase margin (deg) | at least 45 | 62.4 | 66.7 | 60.1 | 70.4 | extracted core | met |
-| Start-up (us) | at most 10 | 2.97 | 4.37 | 1.93 | 2.31 | extracted core | met |
+| Start-up (us) | at most 10 | 3.20 | 4.37 | 1.93 | 2.31 | extracted core | met |
 | lna_ctrl testbench failures | 0 | 0 | | | | RTL in Icarus | met |
 | lna_ctrl outputs unknown after reset | 0 | 0 | | | | RTL in Icarus | met |
 | lna_ctrl setup slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 14.90 | | | | routed lna_ctrl | met |
 | lna_ctrl hold slack, slow and fast Liberty, 5 % derate (ns) | at least 0 | 0.13 | | | | routed lna_ctrl | met |
 | lna_ctrl routing DRC and antenna violations | 0 | 0 | | | | routed lna_ctrl | met |
-| NF stretch at typical (dB) | at most 3 | 3.98 | | | | extracted core | missed (stretch, gates nothing) |
-| Cap-bank reach, S21 at code 0 less code 7 (dB), project row | 0.5 to 2.5 | 0.63 | 0.75 | 0.53 | 0.59 | extracted core | met |
-| mu from 0.1 to 1 GHz, project row | above 1 | 1.025 | 1.029 | 1.019 | 1.023 | extracted core | met |
-| Model S11 at 7 GHz (dB), project row | at most -8 | -11.01 | -9.30 | -11.81 | -9.29 | model | met |
+| NF stretch at typical (dB) | at most 3 | 4.09 | | | | extracted core | missed (stretch, gates nothing) |
+| Cap-bank step, S21 at code 0 less code 7 (dB), project row | 0.5 to 2.5 | 0.73 | 0.87 | 0.63 | 0.68 | extracted core | met |
+| mu from 0.1 to 1 GHz, project row | above 1 | 1.023 | 1.026 | 1.019 | 1.020 | extracted core | met |
+| Current out of vss1 over the current into vdd1, project row | 0.95 to 1.05 | 1.0001 | 1.0001 | 1.0002 | 1.0001 | extracted core | met |
+| Model S11 at 7 GHz (dB), project row | at most -8 | -13.27 | -11.30 | -13.63 | -11.64 | model | met |
 | Start-up at ff, 85 C and 1.32 V (us), project row | at most 10 | | | 1.52 | | extracted core | met |
 
 The corners are the specification's: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C),
@@ -77,23 +80,32 @@ taken at 27 C and 1.2 V on each corner's process. The model rows come from the t
 (block runs of the extracted core), the lna_ctrl rows from Icarus and from the stock OpenROAD
 flow, which times its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run.
 
-S21 is lowest at 8 GHz at every corner. At 7 GHz it is 10.26, 4.96, 12.64 and 6.91 dB. The
-loop bench also measures the stage-1 self-bias loop (51.8 to 97.8 degrees over the corners)
-and the replica's own loop (69.8 to 88.8 degrees). The highest S21 below the band is 40.1 dB at
-0.2 GHz at typical (34.3 to 41.2 dB over the corners), where mu stays at 1.02 to 1.03.
+S21 is lowest at 8 GHz at every corner. At 7 GHz it is 9.42, 4.20, 11.87 and 5.94 dB. The loop
+bench also measures the stage-1 self-bias loop (49.5 to 95.1 degrees over the corners) and the
+replica's own loop (62.6 to 87.7 degrees). The highest S21 below the band is 41.0 dB at 0.3 GHz
+at typical (34.2 to 42.9 dB over the corners), where mu stays at 1.019 to 1.026.
 
-The trim puts the stage-1 current within 1.8 % of its 1.8 mA target in all 30 samples. The cap
-bank moves S11 at 7 GHz by 0.4 dB from code 0 to code 7 at the trim condition (-10.91 to
--10.49 dB at typical, -10.21 to -9.81 dB on the ss process), and the trim picks code 0 in every
-sample, because a smaller stage-1 load always deepens the match in this design. The bank is a
-fine trim that this sizing does not need. The step row and the planted oversized unit keep it
-honest.
+The split ground and the isolation of the stage-1 cascode gates cost S21. Before them, with an
+ideal ground, the same view gave 6.61 dB at 8 GHz and typical. The design notes on the split
+ground and on the cascode-gate isolation give the steps, and the review runs of `make review`
+show mu above 1 with 0.3 nH on each ground and a third of the substrate resistance, and S11
+within 0.60 dB of its limit at worst over the slow corners, both passive corners and 0.03 to
+0.1 nH of ground.
+
+The trim puts the stage-1 current within 1.66 % of its 1.8 mA target in all 30 samples of the
+istage1 row. In the nominal trim at typical (`make trim CORNER=tt`) the cap bank moves S11 at
+7 GHz from -13.42 dB at code 0 to -12.50 dB at code 7, and on the ss process (`make trim
+CORNER=ss`) from -12.71 to -11.79 dB. The trim picks code
+0 in every sample, because a smaller stage-1 load always deepens the match in this design. The
+bank is a fine trim that this sizing does not need. The step row and the planted oversized unit
+keep it honest.
 
 Compression is read from a stepped tone: each power is held for 300 ns and the gain is read over
-the last 75 ns. At the power nearest the compression point the gain moves by -0.01 dB and the
-stage-2 output's mean by 13 mV between the last two 75 ns windows. One 3 us hold of each power
-(`make compression-long`) on an earlier state of this sizing showed the gain within 0.03 dB of
-its settled value 200 ns after a step (design note on compression from a stepped tone).
+the last 75 ns. At the power nearest the compression point the gain moves by -0.02 dB and the
+stage-2 output's mean by 9.3 mV between the last two 75 ns windows (gain_drift_db and
+o2_drift_mv of the same run). One 3 us hold of each power (`make compression-long`) on an earlier state of this
+sizing showed the gain within 0.03 dB of its settled value 200 ns after a step (design note on
+compression from a stepped tone).
 
 What is out of reach, and why, is in the design notes on the sizing map and on the S21 attempts:
 with the cap_cmim bottom plates and a bias network that stays within the rails, a map of 4,800

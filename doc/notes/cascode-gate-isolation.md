@@ -25,8 +25,9 @@ band edges set the row.
 
 The resistor's noise reaches the gate through about 1/(w^2 C^2 R). The plan's estimate puts it
 near 0.2 dB of NF at typical for 10 kohm, and it falls as 1/R, so 20 kohm costs about half of
-that. NF at 7 GHz and typical is NF_TYPICAL dB on the extracted core (whole sign-off run), against 3.98 dB
-before this change.
+that. NF at 7 GHz and typical is 4.09 dB on the extracted core (whole sign-off run), against
+3.98 dB before the split ground and this change, which together cost the 0.11 dB. We did not
+run them apart.
 
 ## Margin
 

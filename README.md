@@ -126,7 +126,7 @@ The plot is made by `make plots` from the typical runs of `make typ` on the extr
 | Block | Size (um) | Area (um2) | Its own configuration |
 |---|---|---|---|
 | lna_stage1 | 138.5 x 100.0 | 13,856 | `signoff/lna_stage1.toml`, SIGNOFF PASS |
-| lna_capbank | 35.2 x 24.5 | 863 | `signoff/lna_capbank.toml`, SIGNOFF PASS |
+| lna_capbank | 37.0 x 25.1 | 930 | `signoff/lna_capbank.toml`, SIGNOFF PASS |
 | lna_bias | 141.8 x 71.8 | 10,174 | `signoff/lna_bias.toml`, SIGNOFF PASS |
 
 Each configuration of kind analog checks zero DRC errors in the kit's deck, an LVS match and

@@ -461,7 +461,8 @@ prints their tables from the run folders under ``build/review``.
      - Project row vss1_share: the current out of the vss1 bond over stage 1's supply current,
        0.95 to 1.05, from the power bench.
      - vss1_share reads 1.0001 to 1.0002 at the four corners. The planted fault_shared_ground (stage 1 on vss) is caught by it:
-       FAULT_RESULT.
+       vss1_share 0.00020 to 0.00026 at the four corners, in the faults check of
+       ``signoff run``.
    * - M
      - The make targets, as a new user meets them on a fresh clone: every simulation redrew
        all 69 PCells, a wrong CORNER was refused only after the last run's folder was emptied,
@@ -490,7 +491,8 @@ Crossings
 
 Each block's shortest bench was run once outside CI at the crossings that no corner of the lock
 holds (``make review``: the op bench on the schematic for its device probes, the S-parameters on
-the extracted core). The corners are written out in ``review/crossings.toml``.
+the extracted core), with each ground pin on its bonds. The corners are written out in
+``review/crossings.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -500,25 +502,25 @@ the extracted core). The corners are written out in ``review/crossings.toml``.
      - Operating point (schematic)
      - S-parameters (extracted core) and outcome
    * - ff, 1.08 V, 85 C, bcs passives
-     - Stage-1 inputs +0.060 and +0.035 V from Vdsat, cascodes -0.016 and -0.103 V.
-     - S21 4.07 dB, S11 -9.34 dB, mu 1.51, mu below the band 1.018. Works; S21 as at the slow
+     - Stage-1 inputs +0.060 and +0.036 V from Vdsat, cascodes -0.020 and -0.099 V.
+     - S21 3.32 dB, S11 -10.43 dB, mu 1.83, mu below the band 1.018. Works; S21 as at the slow
        corners.
    * - ss, 1.32 V, 0 C, wcs passives
-     - Every stage-1 device at or above Vdsat but Mp2 (-0.004 V).
-     - S21 8.13 dB, S11 -9.01 dB, mu 1.18, 1.035. Works.
+     - Every stage-1 device at or above Vdsat but Mp2 (-0.001 V).
+     - S21 7.32 dB, S11 -10.03 dB, mu 1.86, 1.029. Works.
    * - ss, 1.2 V, 27 C, bcs passives
      - Every stage-1 device above Vdsat.
-     - S21 5.57 dB, S11 -8.92 dB, mu 1.31, 1.023. Works.
+     - S21 4.67 dB, S11 -10.17 dB, mu 1.84, 1.022. Works.
    * - ff, 1.2 V, 27 C, wcs passives
-     - Stage-1 cascodes -0.027 and -0.112 V from Vdsat.
-     - S21 7.22 dB, S11 -9.27 dB, mu 1.34, 1.025. Works.
+     - Stage-1 cascodes -0.029 and -0.109 V from Vdsat.
+     - S21 6.48 dB, S11 -10.14 dB, mu 1.84, 1.023. Works.
    * - ff, 1.32 V, 85 C (two samples)
-     - The replica sat 29 to 31 mV above vdd/2, the stage-1 output at 0.71 V, with the error
-       amplifier's output device in triode. With the narrower level-shift sinks the replica
-       sits 14.8 mV above vdd/2 (nominal sample).
-     - startup read 11 us: the replica never entered the 20 mV window of the check. Mended by
-       the narrower sinks (design note on the replica window at ff and 85 C): 1.52 us on the
-       extracted core (``signoff sim startup --corner fast_cold --at temp=85``).
+     - The replica sits 12.1 to 16.2 mV above vdd/2 and the stage-1 output at 0.67 to 0.69 V.
+       An earlier state with wider level-shift sinks had the replica 29 to 31 mV high, outside
+       the start-up window (design note on the replica window at ff and 85 C).
+     - The project row startup_fast_hot gives 1.52 us in the whole sign-off run.
 
-Over the ten samples at typical and at slow_cold the stage-1 output rests between 0.51 and
-0.64 V, the stage-2 output between 0.56 and 0.59 V, and the replica within 12 mV of vdd/2. Start-up behind a 100 pF port block at slow_hot takes 4.37 us.
+Over the ten samples at typical the stage-1 output rests between 0.58 and 0.63 V and the replica
+within 9.7 mV of vdd/2. At slow_cold the stage-1 output rests between 0.51 and 0.57 V and the
+replica within 15.2 mV. The stage-2 output sits between 0.56 and 0.59 V in both. Start-up
+behind a 100 pF port block at slow_hot takes 4.37 us.

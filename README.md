@@ -5,15 +5,18 @@ MOS devices for a 1.08 to 1.32 V supply and 0 to 85 C. It is the first warm gain
 readout chip for frequency-multiplexed superconducting resonator arrays, and it is judged on
 its noise figure at 7 GHz.
 
-The first stage is a cascoded CMOS inverter matched by capacitive feedback. The Cgd of its
-input devices works into the load capacitance that the cascode multiplies, which gives the real
-part of the input impedance, and a gate inductor resonates the input capacitance. There is no
-source-degeneration inductor. The stage-1 cascode gates are left undecoupled, so that they move
-with the output through Cgd and add to that real part. A second cascoded inverter and an NMOS
-follower into 50 ohm follow. A replica of stage 1 with a 4-bit current trim sets the stage-1
-current, and a 3-bit cap_cmim bank on the stage-1 load trims the match. Both codes are held by
-lna_ctrl, a serial trim register in the kit's standard cells. The macro carries its own damped
-decoupling of both supplies, which reach it through bond wires.
+The first stage is a cascoded CMOS inverter matched by capacitive feedback. The Cgd of its input
+devices works into the load capacitance that the cascode multiplies, which gives the real part
+of the input impedance, and a gate inductor resonates the input capacitance. There is no
+source-degeneration inductor. The stage-1 cascode gates are held only lightly, by a 39 fF MIM
+each behind 20 kohm from their bias, so that they move with the output through Cgd and add to
+that real part while the route to the bias generator cannot. A second cascoded inverter and an
+NMOS follower into 50 ohm follow. A replica of stage 1 with a 4-bit current trim sets the
+stage-1 current, and a 3-bit cap_cmim bank on the stage-1 load trims the match. Both codes are
+held by lna_ctrl, a serial trim register in the kit's standard cells. The macro carries its own
+damped decoupling of both supplies, which reach it through bond wires. Stage 1 has a supply and
+a ground pin of its own (vdd1, vss1), so that the input current never shares a return with the
+output current.
 
 ```
             Lg 2.1 nH, Q 10
@@ -86,11 +89,11 @@ replica's own loop (62.6 to 87.7 degrees). The highest S21 below the band is 41.
 at typical (34.2 to 42.9 dB over the corners), where mu stays at 1.019 to 1.026.
 
 The split ground and the isolation of the stage-1 cascode gates cost S21. Before them, with an
-ideal ground, the same view gave 6.61 dB at 8 GHz and typical. The design notes on the split
-ground and on the cascode-gate isolation give the steps, and the review runs of `make review`
-show mu above 1 with 0.3 nH on each ground and a third of the substrate resistance, and S11
-within 0.60 dB of its limit at worst over the slow corners, both passive corners and 0.03 to
-0.1 nH of ground.
+ideal ground and the gates on their route alone, the same view gave 6.61 dB at 8 GHz and typical
+(the whole sign-off run of the tree before these changes). The design notes on the split ground
+and on the cascode-gate isolation give the steps. The review runs of `make review` show mu above
+1 with 0.3 nH on each ground and a third of the substrate resistance, and S11 at least 0.60 dB
+inside its limit over the slow corners, both passive corners and 0.03 to 0.1 nH of ground.
 
 The trim puts the stage-1 current within 1.66 % of its 1.8 mA target in all 30 samples of the
 istage1 row. In the nominal trim at typical (`make trim CORNER=tt`) the cap bank moves S11 at
@@ -278,9 +281,9 @@ datasheet shows it.
 | `rtl/` | lna_ctrl in SystemVerilog |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for lna_ctrl |
 | `benches/` | ngspice testbenches, the tester and the trim procedure they include, and the register's Icarus testbenches in `benches/logic/` |
-| `closematch/` | NF and stability, tone and start-up measurements, gm/ID tables, ngspice runner, the function, model, logic and flow benches, the netlist converter and the datasheet generator |
+| `closematch/` | NF and stability, tone and start-up measurements, gm/ID tables, ngspice runner, the function, model, logic and flow benches, the netlist converter, the design-review runner and the datasheet generator |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `layout/` | the layout script of the drawn blocks, the PCell helper, the finger merge and the picture generator |
-| `review/` | the configuration of the crossings that `make review` runs |
+| `review/` | the configurations of the crossings and of the match-margin corners that `make review` runs |
 | `tests/` | pytest suite, its own inputs in `tests/cases/` and planted test bugs in `tests/faults/` |
 | `doc/` | the datasheet, design review table, design notes, the model's spread record, the typical plot and the layout pictures |

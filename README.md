@@ -265,8 +265,11 @@ with their noise correlation: the input network with Lg at its Q of 10, stage 1 
 bank, stage 2, the buffer and the output block. Stage 1, stage 2 and the buffer come from block
 runs at the same corner, in a copy of lna_analog cut at its signal nodes, with each block's real
 bias, supplies and decoupling, so the drawn blocks come from their extraction. The model trims
-itself as production does and picks the same codes at every corner. Its S21 at 7 GHz falls
-0.02 to 0.07 dB short of the transistors', and its S11 and NF agree within 0.07 and 0.002 dB.
+itself as production does and picks the same codes at every corner. Its S21 at 7 GHz is 0.17 to
+0.31 dB above the transistors', and its S11 and NF agree within 0.20 and 0.012 dB (model bench
+of the whole run). The S21 difference was 0.02 to 0.07 dB before the ground network, which the
+cut copy shares between blocks, and we have not split it further. The model's own equations are
+the next issue's work.
 
 `make spread` predicts the spread of NF and S11 at 7 GHz over 20 trimmed mismatch samples at
 typical from the sensitivities of the cascade to each block's parameters, and runs the whole

@@ -160,7 +160,7 @@ The model predicts the spread of NF and S11 at 7 GHz over a trimmed mismatch pop
 | generator | make spread |
 | command | signoff sim signoff/closematch_lna.toml model -j 2 --corner typical --samples 20 |
 | date | 2026-12-22 |
-| commit | db519b83d510a0b401eabd66de4b6a954917a6dc |
+| commit | 1fe9759712d18a0662c1ccc3d3715dcc9b7a9cb4 |
 | view | extracted core: lna_stage1, lna_capbank, lna_bias from their extraction, the other blocks schematic |
 | corner | typical |
 | source | model: cascade of block runs of each trimmed sample; transistor: the whole trimmed amplifier, same seeds |

@@ -267,8 +267,8 @@ runs at the same corner, in a copy of lna_analog cut at its signal nodes, with e
 bias, supplies and decoupling, so the drawn blocks come from their extraction. The model trims
 itself as production does and picks the same codes at every corner. Its S21 at 7 GHz is 0.17 to
 0.31 dB above the transistors', and its S11 and NF agree within 0.20 and 0.012 dB (model bench
-of the whole run). The S21 difference was 0.02 to 0.07 dB before the ground network, which the
-cut copy shares between blocks, and we have not split it further. The model's own equations are
+of the whole run). The S21 difference was 0.02 to 0.07 dB before the ground network and the
+split ground, and we have not traced the increase. The model's own equations are
 the next issue's work.
 
 `make spread` predicts the spread of NF and S11 at 7 GHz over 20 trimmed mismatch samples at

@@ -17,7 +17,7 @@ Lg, the Q of 10 and the DC block are read from the inductor model and the tester
 model stops if the inductor's R no longer matches its Q. The match reads as one equation:
 S11 = (Zin - 50) / (Zin + 50) with Zin = 1/(jωC_block) + R_Lg + jωLg + Z1, where Z1 is the
 stage-1 input loaded by the rest of the chain. The bench prints Z1 as `stage1_re_zin_ohm` and
-`stage1_im_zin_ohm` (18.9 - j88.8 ohm at typical).
+`stage1_im_zin_ohm` (18.9 - j88.8 ohm at typical before the split ground, 24.1 - j84.1 ohm after it).
 
 ## Block runs
 
@@ -72,6 +72,21 @@ The model and the production trim agree on both codes at every corner. The model
 the coupling between blocks through the supply network and the shared bias lines, and the
 correlation of noise that two blocks take from one bias line. Together these account for the
 0.02 to 0.07 dB by which the model's S21 falls short.
+
+## After the split ground
+
+The model bench of the whole sign-off run with each ground pin on its bonds, the split ground
+and the cascode-gate isolation:
+
+| Corner | S21 model (dB) | S21 transistors (dB) | s21_error_db | S11 model (dB) | S11 transistors (dB) | NF model (dB) | NF transistors (dB) | Codes (bias, cap) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 9.67 | 9.42 | +0.26 | -13.27 | -13.42 | 4.086 | 4.086 | 9, 0 | 22 |
+| slow_hot | 4.38 | 4.20 | +0.17 | -11.30 | -11.35 | 6.397 | 6.409 | 10, 0 | 23 |
+| fast_cold | 12.18 | 11.87 | +0.31 | -13.63 | -13.83 | 3.427 | 3.425 | 7, 0 | 22 |
+| slow_cold | 6.12 | 5.94 | +0.18 | -11.64 | -11.70 | 5.023 | 5.029 | 10, 0 | 21 |
+
+The model now reads 0.17 to 0.31 dB high. We have not traced the change, which the issue on the
+model's own equations takes up.
 
 The bench prints, besides these, `model_s21_min_db` (lowest from 6 to 8 GHz), each block's
 S21 and NFmin at 7 GHz and `model_cpu_s`. Its record `model.json` in the run folder holds the

@@ -3,15 +3,14 @@ lna_bias alone: replica error from vdd/2 and the stage-1 bias at code 8
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2 lgnd=0.1n rgnd=0.05
+.param vdd=1.2
 .include ../circuits/lna_bias.spice
 
 * SUPPLY, GROUND, REFERENCE AND CODE
 * vdd is decoupled to vss on chip, so the supply sits on vss. vss returns to the tester ground
 * through its bonds, as in the amplifier benches.
 Vdd vdd vss dc {vdd}
-Lgnd 0 vss_pad {lgnd}
-Rgnd vss_pad vss {rgnd}
+.include ground.spice
 Iref 0 iref dc 20u
 Rref iref 0 10meg  $ source impedance
 Vhigh high vss dc {vdd}
@@ -33,8 +32,6 @@ Ccp gcp vdd 39f
 Cw_vcp vcp vss 20f
 XMsh mid vls vss1 vss1 sg13_lv_nmos w=0.5u l=10u ng=1
 Vmid mid vss1 dc {vdd/2}
-Lgnd1 0 vss1_pad {lgnd}
-Rgnd1 vss1_pad vss1 {rgnd}
 
 * STAGE-2 AND BUFFER LOADS
 * The stage-2 decoupling, and the buffer gates behind their resistors.

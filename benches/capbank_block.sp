@@ -3,14 +3,13 @@ lna_capbank alone: capacitance and Q at out, 7 GHz, cap code 0 and code 7
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2 lgnd=0.1n rgnd=0.05
+.param vdd=1.2
 .include ../circuits/lna_capbank.spice
 
 * SUPPLY, GROUND AND CODES
 * The switches return through vss1 and its bonds to the tester ground, as in the amplifier.
 Vdd vdd vss1 dc {vdd}
-Lgnd 0 vss1_pad {lgnd}
-Rgnd vss1_pad vss1 {rgnd}
+.include ground.spice
 Vlow low vss1 dc 0
 
 * OUT AT THE STAGE-1 REST POINT

@@ -3,7 +3,7 @@ lna_stage1 alone: voltage gain from in to out and input impedance at 7 GHz, bias
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2 lgnd=0.1n rgnd=0.05 croute=20f
+.param vdd=1.2 croute=20f
 .include ../circuits/lna_stage1.spice
 .include ../circuits/lna_gate_inductor.spice
 
@@ -11,8 +11,7 @@ lna_stage1 alone: voltage gain from in to out and input impedance at 7 GHz, bias
 * vdd1 is decoupled to vss1 on chip, so the supply sits on vss1 here. vss1 returns to the
 * tester ground through its bonds, as in the amplifier benches.
 Vdd1 vdd1 vss1 dc {vdd}
-Lgnd 0 vss1_pad {lgnd}
-Rgnd vss1_pad vss1 {rgnd}
+.include ground.spice
 
 * BIAS
 * The lna_bias outputs at the whole amplifier's trimmed rest point at each corner (bias_vbn to

@@ -7,19 +7,15 @@ vramp vddramp 0 pwl(0 {-vdd*(1-preset)} {tramp} 0)
 vramp1 vdd1ramp 0 pwl(0 {-vdd*(1-preset)} {tramp} 0)
 
 * BOND WIRES AND PADS
-* The macro's supply pins vdd and vdd1 sit behind a bond wire each, and its ground pins vss and
-* vss1 behind several bonds or a downbond to the paddle each. Node 0 is the tester ground, where
-* the RF source and load, the supplies and the reference return. A bench compares with an ideal
-* supply or ground by setting lbond and rbond, or lgnd and rgnd, near zero.
-.param lbond=1n rbond=0.2 lgnd=0.1n rgnd=0.05
+* The macro's supply pins vdd and vdd1 sit behind a bond wire each. Node 0 is the tester ground,
+* where the RF source and load, the supplies and the reference return. A bench compares with an
+* ideal supply by setting lbond and rbond near zero.
+.param lbond=1n rbond=0.2
 Lbond vdd_tester vdd_pad {lbond}
 Rbond vdd_pad vdd {rbond}
 Lbond1 vdd1_tester vdd1_pad {lbond}
 Rbond1 vdd1_pad vdd1 {rbond}
-Lgnd 0 vss_pad {lgnd}
-Rgnd vss_pad vss {rgnd}
-Lgnd1 0 vss1_pad {lgnd}
-Rgnd1 vss1_pad vss1 {rgnd}
+.include ground.spice
 
 * REFERENCE
 Iref vdd_tester iref 20u

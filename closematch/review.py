@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import spice
+
 CONFIG = "signoff/closematch_lna.toml"
 CROSSINGS = "review/crossings.toml"
 MATCH = "review/match.toml"
@@ -49,12 +51,11 @@ def runs():
 
     # TRIM CODES AND THE FINGER MERGE
     # 30 samples of the trim at each process, and the istage1 row and the S-parameters once on
-    # Magic's netlist of a device a finger (about 20 minutes of two cores).
+    # Magic's netlist of a device a finger (about 20 minutes of two cores). Their merged
+    # counterparts are the first ten samples of codes and the 0.1 nH point of lgnd_sweep.
     yield "codes", [CONFIG, "trim", "--corner", "typical,slow_hot,fast_cold", "--samples", "30"], {"istage1"}
     yield "istage1_unmerged", [CONFIG, "trim", "-D", "merged=", "--corner", "typical,slow_hot,fast_cold"], {"istage1"}
-    yield "istage1_merged", [CONFIG, "trim", "--corner", "typical,slow_hot,fast_cold"], {"istage1"}
     yield "sparam_unmerged", [CONFIG, "sparam", "-D", "merged=", "--corner", "typical"], None
-    yield "sparam_merged", [CONFIG, "sparam", "--corner", "typical"], None
     yield "sparam_schematic", [CONFIG, "sparam", "--schematic", "--corner", "typical"], None
 
 
@@ -105,7 +106,6 @@ def _figure(text, name, path):
 
 
 # TRIM CODES
-PROCESS = {"typical": "tt", "slow_hot": "ss", "fast_cold": "ff", "slow_cold": "ss"}
 
 def trim_codes(folder):
     """Bias and cap codes of every sample of a trim run, by corner."""
@@ -130,7 +130,7 @@ def print_codes(codes):
         spread = ", ".join(f"{code}: {bias[code]}" for code in sorted(bias))
         caps = ", ".join(f"{code}: {cap[code]}" for code in sorted(cap))
         errors = [sample[2] for sample in samples]
-        print(f"| {PROCESS.get(corner, '?')} ({corner}) | {len(samples)} | {spread} | {min(bias)}, {max(bias)} | {caps} "
+        print(f"| {spice.CORNERS[corner][0] if corner in spice.CORNERS else '?'} ({corner}) | {len(samples)} | {spread} | {min(bias)}, {max(bias)} | {caps} "
               f"| {min(errors):.2f} to {max(errors):.2f} |")
 
 

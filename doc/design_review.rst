@@ -397,7 +397,7 @@ prints their tables from the run folders under ``build/review``.
        their networks. Every block bench returns through its ground bonds, and the three
        configurations write out the typical corner's res, cap and hbt.
      - ``signoff run`` of the three analog configurations, each SIGNOFF PASS: stage-1 gain
-       2.65 dB at typical (window 1 to 4 dB; 0.6 dB at slow_hot on the schematic, the open s21
+       1.94 dB at typical (window 1 to 4 dB; 0.6 dB at slow_hot on the schematic, the open s21
        row's shortfall), replica error -9.0 to 9.7 mV, bank reach 25.9 to 32.7 fF. lna_stage1's
        run still notes typical resistors and capacitors, since its one row runs at typical alone.
    * - 31

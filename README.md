@@ -149,10 +149,10 @@ model, a merged device's threshold and mobility draws are averaged over its m co
 would be over the fingers, but its width and length draws are shared by the copies rather than
 drawn a finger at a time (sigma of the replica-to-Mn1 ratio 5.5 % merged against 4.7 % finger by
 finger, in that review's run). We ran the istage1 row once on Magic's netlist (`signoff sim
-signoff/closematch_lna.toml trim -D merged= --corner typical,slow_hot,fast_cold`, ten samples
-at each): the error is -1.60 to 2.07 %, against -1.59 to 1.66 % merged. The two netlists number their
-devices differently, so the samples are not the same parts. lna_stage2, lna_buffer and lna_decap
-are not drawn yet.
+signoff/closematch_lna.toml trim -D merged= --corner typical,slow_hot,fast_cold`, ten samples at
+each): the error is -1.60 to 2.07 %, against -1.59 to 1.66 % on the merged netlist with the same
+seeds (the istage1 row). The two netlists number their devices differently, so the samples are
+not the same parts. lna_stage2, lna_buffer and lna_decap are not drawn yet.
 
 ![lna_stage1](doc/lna_stage1.png) ![lna_capbank](doc/lna_capbank.png) ![lna_bias](doc/lna_bias.png)
 

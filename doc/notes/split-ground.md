@@ -11,8 +11,9 @@ is a feedback path around the whole chain.
 ## Fix
 
 - The tester returns each ground pin through 0.1 nH and 0.05 ohm (several bonds or a downbond),
-  written once in `benches/ground.spice`, which the supply network and the block benches include. The RF source and load, the
-  supplies and the reference return to node 0, the tester ground.
+  written once in `benches/ground.spice`, which the supply network and the block benches
+  include. The RF source and load, the supplies and the reference return to node 0, the tester
+  ground.
 - Stage 1, its cap bank and the vdd1 half of lna_decap sit on a second ground pin, vss1, so the
   input loop closes on vdd1 and vss1 alone. The input pin's DC hold and the gate's route load
   are on vss1 as well.

@@ -503,8 +503,8 @@ the extracted core), with each ground pin on its bonds. The corners are written 
      - S-parameters (extracted core) and outcome
    * - ff, 1.08 V, 85 C, bcs passives
      - Stage-1 inputs +0.060 and +0.036 V from Vdsat, cascodes -0.020 and -0.099 V.
-     - S21 3.32 dB, S11 -10.43 dB, mu 1.83, mu below the band 1.018. Works; S21 as at the slow
-       corners.
+     - S21 3.32 dB, S11 -10.43 dB, mu 1.83, mu below the band 1.018. Works. S21 as at the slow
+       corners, and NF misses 4.5 dB there (listed with the nf row).
    * - ss, 1.32 V, 0 C, wcs passives
      - Every stage-1 device at or above Vdsat but Mp2 (-0.001 V).
      - S21 7.32 dB, S11 -10.03 dB, mu 1.86, 1.029. Works.

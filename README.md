@@ -54,7 +54,7 @@ says samples.
 | Row | Limit | typical | slow_hot | fast_cold | slow_cold | View | Status |
 |---|---|---|---|---|---|---|---|
 | S21, lowest from 6 to 8 GHz (dB) | at least 11 | 5.79 | 0.44 | 8.28 | 2.24 | extracted core | missed, pending |
-| NF at 7 GHz (dB) | at most 4.5 | 4.09 | 6.41 | 3.42 | 5.03 | extracted core | missed at the slow corners, pending |
+| NF at 7 GHz (dB) | at most 4.5 | 4.09 | 6.41 | 3.42 | 5.03 | extracted core | missed at the slow corners and at 85 C on every process, pending |
 | S11, highest from 6.5 to 7.5 GHz (dB) | at most -8 | -10.11 | -9.11 | -10.24 | -9.35 | extracted core | met |
 | Input 1 dB compression at 7 GHz (dBm) | at least -22 | -19.45 | | | | extracted core | met |
 | Stability factor mu, 1 to 20 GHz | above 1 | 1.84 | 2.10 | 1.65 | 1.87 | extracted core | met |

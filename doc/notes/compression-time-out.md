@@ -10,10 +10,11 @@ steps at 5 ps through about 2.4 us, on the extracted stage 1, cap bank and bias 
 the machine of that run (eight cores of a 2.0 GHz Xeon), `signoff sim
 signoff/closematch_lna.toml compression --corner typical` alone took 1439 s (24 minutes) and gave
 -19.45 dBm, the figure of the whole sign-off run in the README. Beside the other benches of a
-whole run it took longer than 25 minutes. The same bench took 630 s on an earlier machine and an
-earlier circuit (design note on the stepped tone), and the last green CI run finished in 17
-minutes all told, so the 25 minutes had been set for a faster machine.
+whole run it took longer than 25 minutes. The design note on the stepped tone gives 630 s for an
+earlier circuit, and the last green CI run finished in 17 minutes all told; what machine those
+ran on is not recorded. On this one, 25 minutes left no room.
 
 Fix: the compression bench's time-out in `signoff/closematch_lna.toml` is 60 minutes. The deck,
 its holds and its steps are unchanged, so the figure is the same; a run that hangs still fails,
-after an hour.
+after an hour. The next clean-clone CI run finished it, with -19.45 dBm, its spec checks taking
+1394 s in all.
